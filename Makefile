@@ -1,0 +1,2 @@
+include mk/seq.mk
+include mk/measure.mk

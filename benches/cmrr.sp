@@ -1,0 +1,58 @@
+wimqfg cmrr: differential gain over common-mode-to-differential gain at 50 Hz, common mode through both electrode models
+.include ../ip/core.spice
+.include ../ip/chan.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref 0 iref 100n
+riref iref 0 1g
+
+* controls held awake in ECG mode
+vmode mode 0 0
+rmode mode mb 10k
+ven en0 0 {vdd}
+ren en0 en 10k
+vfsg fsg0 0 0
+rfsg fsg0 fsg 10k
+vfs fs0 0 0
+rfs fs0 fs 10k
+vfsb fsb0 0 {vdd}
+rfsb fsb0 fsb 10k
+
+* electrodes, matched, with the common mode driven behind both
+vcm cm 0 0
+vsig sp cm dc 0 ac 1
+relp sp inp 51k
+celp sp inp 47n
+reln cm inn 51k
+celn cm inn 47n
+
+xdut vdd 0 inp inn iref mb en fsg fs fsb outp outn outp outn chan
+
+* adc sampling load
+clp outp 0 2p
+cln outn 0 2p
+
+* a looser reltol than 1e-3 leaves the two halves' operating points a few mV apart, which would read as mismatch
+.option reltol=1e-3 gmin=1e-14 itl1=1000
+
+.control
+op
+let op_outp_v = v(outp)
+let op_outn_v = v(outn)
+print op_outp_v op_outn_v
+
+ac lin 1 50 50
+let adm = mag(v(outp, outn)) / mag(v(sp, cm))
+
+alter vsig acmag = 0
+alter vcm acmag = 1
+ac lin 1 50 50
+let acm = mag(v(outp, outn)) / mag(v(cm))
+
+let cmrr50_db = db(ac1.adm / acm)
+let adm50_db = db(ac1.adm)
+let acm50_db = db(acm)
+print adm50_db acm50_db cmrr50_db
+.endc
+.end

@@ -1,0 +1,84 @@
+wimqfg noise: input-referred noise from 0.5 to 150 Hz in ECG mode, with each device's share and the high-impedance nodes' operating point
+.include ../ip/core.spice
+.include ../ip/chan.spice
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref 0 iref 100n
+riref iref 0 1g
+
+* controls held awake in ECG mode
+vmode mode 0 0
+rmode mode mb 10k
+ven en0 0 {vdd}
+ren en0 en 10k
+vfsg fsg0 0 0
+rfsg fsg0 fsg 10k
+vfs fs0 0 0
+rfs fs0 fs 10k
+vfsb fsb0 0 {vdd}
+rfsb fsb0 fsb 10k
+
+* electrodes, noiseless so that the figure is the front end's own
+vcm cm 0 0
+vsig sp cm dc 0 ac 1
+relp sp inp 51k noisy=0
+celp sp inp 47n
+reln cm inn 51k noisy=0
+celn cm inn 47n
+
+xdut vdd 0 inp inn iref mb en fsg fs fsb outp outn outp outn chan
+
+* adc sampling load
+clp outp 0 2p
+cln outn 0 2p
+
+* the kit's reltol of 1e-4 stalls the operating point of the pseudo-resistor nodes
+.option reltol=1e-2 gmin=1e-14 itl1=1000
+
+.control
+op
+
+* levels of the high-impedance nodes
+let op_vcm_v = v(xdut.vcm)
+let op_outp_v = v(outp)
+let op_ap_v = v(xdut.ap)
+let op_an_v = v(xdut.an)
+let op_bp_v = v(xdut.bp)
+let op_bn_v = v(xdut.bn)
+let op_gap_v = v(xdut.gap)
+let op_gan_v = v(xdut.gan)
+let op_gbp_v = v(xdut.gbp)
+let op_gbn_v = v(xdut.gbn)
+let op_s1_v = v(xdut.xcore.xfdda.s1)
+let op_s2_v = v(xdut.xcore.xfdda.s2)
+print op_vcm_v op_outp_v op_ap_v op_an_v op_bp_v op_bn_v op_gap_v op_gan_v op_gbp_v op_gbn_v op_s1_v op_s2_v
+
+* DC current of the A and B nodes, carried by their pseudo-resistors, in pA from the reference into the node
+let op_ap_pr_pa = (@n.xdut.xfb.xpap1.nsg13_lv_pmos[ids] - @n.xdut.xfb.xpap2.nsg13_lv_pmos[ids]) * 1e12
+let op_bp_pr_pa = (@n.xdut.xfb.xpbp1.nsg13_lv_pmos[ids] - @n.xdut.xfb.xpbp2.nsg13_lv_pmos[ids]) * 1e12
+print op_ap_pr_pa op_bp_pr_pa
+
+* what the nodes carry, in pA into each device terminal on the node
+let op_ap_pair_bulk_pa = (@n.xdut.xcore.xfdda.xm1pa.nsg13_lv_pmos[ibe] + @n.xdut.xcore.xfdda.xm1pb.nsg13_lv_pmos[ibe]) * 1e12
+let op_bp_pair_bulk_pa = (@n.xdut.xcore.xfdda.xm2pa.nsg13_lv_pmos[ibe] + @n.xdut.xcore.xfdda.xm2pb.nsg13_lv_pmos[ibe]) * 1e12
+let op_ap_well_pa = (@d.xdut.xcore.xfdda.xdap.xdnwpsub.douter[id] + @d.xdut.xcore.xfdda.xdap.xdnwpsub.douteredge0[id]) * -1e12
+let op_bp_well_pa = (@d.xdut.xcore.xfdda.xdbp.xdnwpsub.douter[id] + @d.xdut.xcore.xfdda.xdbp.xdnwpsub.douteredge0[id]) * -1e12
+let op_ap_switch_gate_pa = @n.xdut.xfb.xsap.nsg13_lv_pmos[ige] * -1e12
+let op_bp_switch_gate_pa = @n.xdut.xfb.xsbp.nsg13_lv_pmos[ige] * -1e12
+print op_ap_pair_bulk_pa op_bp_pair_bulk_pa op_ap_well_pa op_bp_well_pa op_ap_switch_gate_pa op_bp_switch_gate_pa
+
+* quasi-floating gates: tunnelling current of the two input halves and what leaker and reset carry
+let op_gap_tunnel_pa = (@n.xdut.xcore.xfdda.xm1pa.nsg13_lv_pmos[ige] + @n.xdut.xcore.xfdda.xm1pb.nsg13_lv_pmos[ige]) * 1e12
+let op_gbp_tunnel_pa = (@n.xdut.xcore.xfdda.xm2pa.nsg13_lv_pmos[ige] + @n.xdut.xcore.xfdda.xm2pb.nsg13_lv_pmos[ige]) * 1e12
+let op_gap_leaker_pa = (@n.xdut.xcore.xfdda.xlap1.nsg13_lv_pmos[ids] - @n.xdut.xcore.xfdda.xlap2.nsg13_lv_pmos[ids]) * 1e12
+let op_gap_reset_pa = @n.xdut.xcore.xfdda.xrap.nsg13_lv_nmos[ids] * 1e12
+print op_gap_tunnel_pa op_gbp_tunnel_pa op_gap_leaker_pa op_gap_reset_pa
+
+noise v(outp, outn) vsig dec 20 0.5 150 1
+setplot noise2
+let vin_rms_uv = inoise_total * 1e6
+print vin_rms_uv
+print all > noise_shares.txt
+.endc
+.end

@@ -1,0 +1,59 @@
+#!/usr/bin/env tclsh
+lappend auto_path [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] tcl]
+package require wimqfg::measure
+namespace import ::wimqfg::measure::*
+
+# both outputs must stay in their bands this long before the record ends, so the deck has to run that far past the slowest exit
+set hold 0.5e-3
+
+proc step {label script} {
+    try {
+        uplevel 1 $script
+    } on error message {
+        error "$label: $message"
+    }
+}
+
+proc main {} {
+    set folder [signoff_dir]
+    require_dc_op [file join $folder run.log]
+
+    set path [file join $folder wakeup.dat]
+    set table [read_table $path {time pd ready vod vodref vocm vdd}]
+    foreach name {time pd ready vod vodref vocm vdd} {
+        set $name [column $table $name]
+    }
+    set half [lmap value $vdd {expr {$value / 2.0}}]
+
+    # supply up at 90% of its highest value
+    set up [expr {0.9 * [dict get [worst $vdd max] value]}]
+    if {[lindex $vdd 0] >= $up} {
+        set t_up [lindex $time 0]
+    } else {
+        set t_up [step "supply" {crossing $time $vdd $up rise}]
+    }
+
+    set t0 [step "PD release" {
+        crossing $time [lmap a $pd b $half {expr {$a - $b}}] 0.0 fall $t_up
+    }]
+    set t_ready [step "READY" {
+        crossing $time [lmap a $ready b $half {expr {$a - $b}}] 0.0 rise $t0
+    }]
+    set t_diff [step "differential output" {
+        settle_time $time $vod $vodref 0.010 $t0 $::hold
+    }]
+    set t_cm [step "output common mode" {
+        settle_time $time $vocm $half 0.020 $t0 $::hold
+    }]
+
+    set t_last [dict get [worst [list $t_ready $t_diff $t_cm] max] value]
+    figure t_wake_ms [expr {($t_last - $t0) * 1e3}]
+    figure t_ready_ms [expr {($t_ready - $t0) * 1e3}]
+    figure t_diff_ms [expr {($t_diff - $t0) * 1e3}]
+    figure t_cm_ms [expr {($t_cm - $t0) * 1e3}]
+}
+
+if {[catch main message]} {
+    puts stderr "wakeup: $message"
+    exit 1
+}

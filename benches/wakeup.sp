@@ -1,0 +1,70 @@
+wimqfg wakeup: power-down release to READY with the outputs settled, whole circuit from a dead supply
+.include ../ip/core.spice
+.include ../ip/chan.spice
+.include ../ip/afe.spice
+
+* supply ramps from 0 V with PD high, then PD is released
+.param t_up={tclk/2} t_pd={2*tclk}
+vdd vdd0 0 pwl(0 0 {t_up} {vdd})
+rvdd vdd0 vdd 1
+vpd pd0 0 pwl(0 0 {t_up} {vdd} {t_pd} {vdd} {t_pd+tedge} 0)
+rpd pd0 pd 1k
+
+* 32.768 kHz bench clock, running in power-down and through the wake-up, stopped 24 periods in (well after READY)
+* because every edge on the standard-cell transistors costs seconds of simulation
+* period, delay and edges are powers of two in seconds, since edges that are not exact in binary can land
+* a hair from another breakpoint and stop ngspice with a timestep too small
+.param tclk={1/32768} tedge={tclk/2048}
+vclk clk0 0 pulse(0 {vdd} {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk} 24)
+rclk clk0 clk 1k
+vmode mode0 0 0
+rmode mode0 mode 1k
+iref 0 iref 100n
+riref iref 0 1g
+
+* electrodes on a quiet input
+relp inp 0 51k
+celp inp 0 47n
+reln inn 0 51k
+celn inn 0 47n
+
+xdut vdd 0 inp inn iref clk mode pd outp outn ready afe
+clp outp 0 2p
+cln outn 0 2p
+cready ready 0 10f
+
+* reference channel, awake from its operating point on a supply of its own
+vddr vddr 0 {vdd}
+irefr 0 irefr 100n
+rirefr irefr 0 1g
+vmbr mbr 0 0
+venr enr 0 {vdd}
+vfsgr fsgr 0 0
+vfsr fsr 0 0
+vfsbr fsbr 0 {vdd}
+relpr rinp 0 51k
+celpr rinp 0 47n
+relnr rinn 0 51k
+celnr rinn 0 47n
+xref vddr 0 rinp rinn irefr mbr enr fsgr fsr fsbr routp routn routp routn chan
+clpr routp 0 2p
+clnr routn 0 2p
+
+* the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge
+.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-16 trtol=1
+.save v(vdd) v(pd) v(ready) v(outp) v(outn) v(routp) v(routn)
+.tran 1u {t_pd+2.6m}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vod = v(outp) - v(outn)
+let vodref = v(routp) - v(routn)
+let vocm = (v(outp) + v(outn)) / 2
+let pd = v(pd)
+let ready = v(ready)
+let vdd = v(vdd)
+wrdata wakeup.dat pd ready vod vodref vocm vdd
+.endc
+.end

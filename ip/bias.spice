@@ -1,0 +1,45 @@
+* bias bank: mode-scaled mirrors from IREF, mid-supply VCM and the gate-reset level VGB
+
+.subckt bias VDD VSS IREF MODE_BIAS BIAS_EN IB1 IB2 IB3 VGB VCM
+
+* reference, stays on in power-down so that the driven pin neither floats nor loads VDD
+XMREF IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* IB1, one 0.1 uA unit in ECG mode and two more in EMG mode
+XM1E N1E IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1M1 N1M IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM1M2 N1M IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS1E IB1 BIAS_EN N1E VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS1M IB1 MODE_BIAS N1M VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* IB2
+XM2E N2E IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2M1 N2M IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM2M2 N2M IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS2E IB2 BIAS_EN N2E VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS2M IB2 MODE_BIAS N2M VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* IB3, scaled with the others so that the cmfb trim share keeps up with the tails in EMG mode
+XM3E N3E IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3M1 N3M IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3M2 N3M IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS3E IB3 BIAS_EN N3E VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XS3M IB3 MODE_BIAS N3M VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* enable inverter
+XIP ENB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIN ENB BIAS_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* VCM divider, 3.5 Mohm over 4 Mohm; the cmfb reference divider (26 Mohm) sits in parallel with the lower leg
+XSV VT ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRVT VT VCM VSS rhigh w=0.5u l=1183u
+XRVB VCM VSS VSS rhigh w=0.5u l=1352u
+
+* VGB held at VSS by a wide tie, so that the gate resets return the gates to ground
+XTG VGB VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire loads
+XW1 IREF VSS cparasitic c=20f
+XW2 VCM VSS cparasitic c=50f
+
+.ends bias

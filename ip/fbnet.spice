@@ -1,0 +1,48 @@
+* capacitive gain network, sub-hertz pseudo-resistors and their fast-settle switches
+
+.subckt fbnet VSS INP INN AP AN BP BN OUTP OUTN VCM FS FSB
+
+* input caps, 61.2 pF, 2 % above 100 cf to make up for the loop gain of about 44 at 20 Hz; bottom plate on the electrode side
+XCINP AP INP cap_cmim w=201.94u l=201.94u
+XCINN AN INN cap_cmim w=201.94u l=201.94u
+
+* feedback divider, cf 0.6 pF and c2 = cin - cf so the well parasitics cancel
+XCFP BP OUTP cap_cmim w=19.95u l=19.95u
+XCFN BN OUTN cap_cmim w=19.95u l=19.95u
+XC2P BP VSS cap_cmim w=200.95u l=200.95u
+XC2N BN VSS cap_cmim w=200.95u l=200.95u
+
+* A-side pseudo-resistors to VCM, anti-parallel diodes with wells on VCM, 0.15u x 20u for about 300 Gohm at 27 C
+XPAP1 AP AP VCM VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XPAP2 VCM VCM AP VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XPAN1 AN AN VCM VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XPAN2 VCM VCM AN VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* B-side pseudo-resistors to the outputs, wells on the outputs
+XPBP1 BP BP OUTP OUTP sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XPBP2 OUTP OUTP BP OUTP sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XPBN1 BN BN OUTN OUTN sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XPBN2 OUTN OUTN BN OUTN sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* fast-settle switches, PMOS in the low-impedance side's well so that no junction leaks into A or B
+XSAP AP FSB VCM VCM sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSAN AN FSB VCM VCM sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* wider on the B side, where the switch and c2 set a pole in the follower loop
+XSBP BP FSB OUTP OUTP sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSBN BN FSB OUTN OUTN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* narrow NMOS halves, because at wake-up VCM and the outputs start near 0 V where the PMOS halves are off
+XNAP AP FS VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XNAN AN FS VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XNBP BP FS OUTP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XNBN BN FS OUTN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* wire loads
+XW1 AP VSS cparasitic c=50f
+XW2 AN VSS cparasitic c=50f
+XW3 BP VSS cparasitic c=50f
+XW4 BN VSS cparasitic c=50f
+* cin bottom plates
+XW5 INP VSS cparasitic c=240f
+XW6 INN VSS cparasitic c=240f
+
+.ends fbnet

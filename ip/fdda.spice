@@ -1,0 +1,90 @@
+* fully differential difference amplifier with bulk-driven quasi-floating-gate input pairs
+
+.subckt fdda VDD VSS AP AN BP BN GAP GAN GBP GBN O1P O1N OUTP OUTN VGB IB1 IB2 CMC FSG
+
+* tail and load bias from IB1
+XMB1 IB1 IB1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.1 uA reference for the tails, same unit as the tails
+XMBN1 VBN IB1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBN2 VBN VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* tails, 1.0 uA each as ten 2u fingers of the bias unit, long for output resistance and pair-to-pair matching
+XMT1 S1 IB1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+XMT2 S2 IB1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+
+* pair 1, wells AP and AN; each device is two 5u halves in wells of their own
+XM1PA O1P GAP S1 AP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM1PB O1P GAP S1 AP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM1NA O1N GAN S1 AN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM1NB O1N GAN S1 AN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* pair 2, wells BP and BN, cross-coupled drains
+XM2PA O1N GBP S2 BP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM2PB O1N GBP S2 BP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM2NA O1P GBN S2 BN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM2NB O1P GBN S2 BN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* input wells to substrate, two 6.8u x 3.3u wells (with their taps) on each input node
+* the kit's isolbox with its inner junction shorted is its NWell-to-substrate diode ddnwpsub alone
+XDAP AP AP VSS isolbox w=6.8u l=3.3u mf=2
+XDAN AN AN VSS isolbox w=6.8u l=3.3u mf=2
+XDBP BP BP VSS isolbox w=6.8u l=3.3u mf=2
+XDBN BN BN VSS isolbox w=6.8u l=3.3u mf=2
+
+* split loads in 2u fingers like their diodes, 0.5 uA fixed and 0.5 uA trimmed by the cmfb, so that the trim covers the mirror errors at every corner
+* L = 8u because the NMOS output conductance in weak inversion sets the first-stage gain
+XMLFP O1P VBN VSS VSS sg13_lv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+XMLFN O1N VBN VSS VSS sg13_lv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+XMLTP O1P CMC VSS VSS sg13_lv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+XMLTN O1N CMC VSS VSS sg13_lv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
+
+* second stage, 0.8 uA from eight fingers of the bias unit, sink sized for about 0.2 V at O1
+XMB2 IB2 IB2 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4P D4P IB2 VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+XM4N D4N IB2 VDD VDD sg13_lv_pmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+* PMOS cascodes, so that the cmfb sense resistors are the main load on the second stage
+XM4CP OUTP VPC D4P VDD sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+XM4CN OUTN VPC D4N VDD sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u
+* cascode bias, 0.13 uA from the load bias through a long diode
+XMPC1 VPC VPC VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPC2 VPC VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM3P D3P O1P VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM3N D3N O1N VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* cascodes, since the sink alone gives the stage less than 30 dB
+XM3CP OUTP VNC D3P VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM3CN OUTN VNC D3N VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* cascode bias, 0.1 uA into a long diode about 0.12 V above the cascode gate-source voltage
+XMBC1 VNC IB2 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBC2 VNC VNC VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* qfg leakers, anti-parallel PMOS diodes in a well on VGB, long so that their own off current stays below the gate tunnelling current
+XLAP1 VGB VGB GAP VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XLAP2 GAP GAP VGB VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XLAN1 VGB VGB GAN VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XLAN2 GAN GAN VGB VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XLBP1 VGB VGB GBP VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XLBP2 GBP GBP VGB VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XLBN1 VGB VGB GBN VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XLBN2 GBN GBN VGB VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* gate resets, narrow for little overlap tunnelling and long because their off current is shot noise on the gates
+XRAP GAP FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XRAN GAN FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XRBP GBP FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XRBN GBN FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* wire loads
+XW1 O1P VSS cparasitic c=20f
+XW2 O1N VSS cparasitic c=20f
+XW3 S1 VSS cparasitic c=10f
+XW9 D3P VSS cparasitic c=5f
+XW10 D3N VSS cparasitic c=5f
+XW11 D4P VSS cparasitic c=5f
+XW12 D4N VSS cparasitic c=5f
+XW4 S2 VSS cparasitic c=10f
+XW5 GAP VSS cparasitic c=10f
+XW6 GAN VSS cparasitic c=10f
+XW7 GBP VSS cparasitic c=10f
+XW8 GBN VSS cparasitic c=10f
+
+.ends fdda
