@@ -1,2 +1,30 @@
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
 include mk/seq.mk
 include mk/measure.mk
+
+.PHONY: all typical signoff test clean
+
+all: seq
+
+# main job: the whole front end at the typical corner
+typical: seq
+	$(SIGNOFF) sim signoff/wimqfg.toml ecg --corner tt
+
+signoff: seq
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+test: seq
+	@tclsh tests/run.tcl $(CONFIGS)
+
+clean:
+	rm -rf build
+
+# datasheet curves from the last `make signoff` or `make test` run, kept in doc/plots with their generator
+.PHONY: plots
+plots:
+	mkdir -p doc/plots
+	tclsh tcl/plot/plot.tcl build/signoff/wimqfg/spec doc/plots
+	for svg in doc/plots/*.svg; do magick -density 96 $$svg $${svg%.svg}.png && rm $$svg; done

@@ -51,10 +51,19 @@ let op_gap_v = v(xdut.gap)
 let op_gbp_v = v(xdut.gbp)
 let op_o1p_v = v(xdut.o1p)
 let op_idd_ecg_ua = -i(vdd) * 1e6
+let op_cmfb_tail_vsd_v = v(vdd) - v(xdut.xcore.xcmfb.sc)
+print op_cmfb_tail_vsd_v
 print op_vcm_v op_outcm_v op_ap_v op_bp_v op_gap_v op_gbp_v op_o1p_v op_idd_ecg_ua
-ac dec 40 0.01 1meg
-let gdb = db(v(outp, outn)) - db(v(sp, cm))
-wrdata ac_ecg.dat gdb
+* reltol 1e-2 can settle on a false operating point, so a state that fails this check writes no data
+let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)
+let sane = sane & (v(xdut.ap) gt 0.1) & (v(xdut.bp) gt 0.1) & (v(xdut.bp) lt v(vdd))
+if sane = 1
+  ac dec 40 0.01 1meg
+  let gdb = db(v(outp, outn)) - db(v(sp, cm))
+  wrdata ac_ecg.dat gdb
+else
+  echo "ECG operating point is not plausible, so ac_ecg.dat is not written"
+end
 
 alterparam emg=1
 reset
@@ -63,9 +72,17 @@ let op_emg_outcm_v = (v(outp) + v(outn)) / 2
 let op_emg_o1p_v = v(xdut.o1p)
 let op_emg_cmc_v = v(xdut.xcore.cmc)
 let op_idd_emg_ua = -i(vdd) * 1e6
+let op_emg_cmfb_tail_vsd_v = v(vdd) - v(xdut.xcore.xcmfb.sc)
+print op_emg_cmfb_tail_vsd_v
 print op_emg_outcm_v op_emg_o1p_v op_emg_cmc_v op_idd_emg_ua
-ac dec 40 0.01 1meg
-let gdb = db(v(outp, outn)) - db(v(sp, cm))
-wrdata ac_emg.dat gdb
+let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)
+let sane = sane & (v(xdut.ap) gt 0.1) & (v(xdut.bp) gt 0.1) & (v(xdut.bp) lt v(vdd))
+if sane = 1
+  ac dec 40 0.01 1meg
+  let gdb = db(v(outp, outn)) - db(v(sp, cm))
+  wrdata ac_emg.dat gdb
+else
+  echo "EMG operating point is not plausible, so ac_emg.dat is not written"
+end
 .endc
 .end

@@ -75,10 +75,15 @@ let op_gap_leaker_pa = (@n.xdut.xcore.xfdda.xlap1.nsg13_lv_pmos[ids] - @n.xdut.x
 let op_gap_reset_pa = @n.xdut.xcore.xfdda.xrap.nsg13_lv_nmos[ids] * 1e12
 print op_gap_tunnel_pa op_gbp_tunnel_pa op_gap_leaker_pa op_gap_reset_pa
 
-noise v(outp, outn) vsig dec 20 0.5 150 1
-setplot noise2
-let vin_rms_uv = inoise_total * 1e6
-print vin_rms_uv
-print all > noise_shares.txt
+* reltol 1e-2 can settle on a false operating point, so the noise runs only from a plausible one
+let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)
+let sane = sane & (v(xdut.ap) gt 0.1) & (v(xdut.bp) gt 0.1) & (v(xdut.bp) lt v(vdd))
+if sane = 1
+  noise v(outp, outn) vsig dec 20 0.5 150 1
+  setplot noise2
+  print all > noise_shares.txt
+else
+  echo "operating point is not plausible, so no noise is run"
+end
 .endc
 .end

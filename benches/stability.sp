@@ -39,7 +39,7 @@ cln outn 0 2p
 
 .param emg=0 fs=0 dm=1 cm=0 inject_v=1 inject_i=0
 
-* the kit's reltol of 1e-4 stalls the operating point of the pseudo-resistor nodes
+* the kit's reltol of 1e-4 stalls the operating point of the pseudo-resistor nodes; each state sets its own below
 .option reltol=1e-2 gmin=1e-14 itl1=1000
 
 .control
@@ -111,6 +111,24 @@ foreach index 1 2 3 4 5 6 7 8
     alterparam dm=0
     alterparam cm=1
     set sign = 1
+  end
+
+  * with fast-settle held the nodes are low-impedance and reltol 1e-2 can settle on a false solution;
+  * without it only reltol 1e-2 converges at 0 C, and every state must pass the check on its operating point
+  if $index > 4
+    option reltol=1e-3 gmin=1e-13
+  else
+    option reltol=1e-2 gmin=1e-14
+  end
+  alterparam inject_v=0
+  alterparam inject_i=0
+  reset
+  op
+  let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)
+  let sane = sane & (v(xdut.ap) gt 0.1) & (v(xdut.bp) gt 0.1) & (v(xdut.bp) lt v(vdd))
+  if sane = 0
+    echo "operating point of loop $loop is not plausible, so its file is not written"
+    continue
   end
 
   alterparam inject_v=1

@@ -10,12 +10,12 @@ rvdd vdd0 vdd 1
 vpd pd0 0 pwl(0 0 {t_up} {vdd} {t_pd} {vdd} {t_pd+tedge} 0)
 rpd pd0 pd 1k
 
-* 32.768 kHz bench clock, running in power-down and through the wake-up, stopped 24 periods in (well after READY)
+* 32.768 kHz bench clock, running in power-down and through the wake-up, stopped 28 periods in (well after READY)
 * because every edge on the standard-cell transistors costs seconds of simulation
 * period, delay and edges are powers of two in seconds, since edges that are not exact in binary can land
 * a hair from another breakpoint and stop ngspice with a timestep too small
 .param tclk={1/32768} tedge={tclk/2048}
-vclk clk0 0 pulse(0 {vdd} {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk} 24)
+vclk clk0 0 pulse(0 {vdd} {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk} 28)
 rclk clk0 clk 1k
 vmode mode0 0 0
 rmode mode0 mode 1k
@@ -49,6 +49,9 @@ celnr rinn 0 47n
 xref vddr 0 rinp rinn irefr mbr enr fsgr fsr fsbr routp routn routp routn chan
 clpr routp 0 2p
 clnr routn 0 2p
+* starting guesses for the reference's femtoampere nodes, without which its operating point does not converge at 0 C
+.nodeset v(xref.ap)={vdd/2} v(xref.an)={vdd/2} v(xref.bp)={vdd/2} v(xref.bn)={vdd/2} v(routp)={vdd/2} v(routn)={vdd/2}
+.nodeset v(xref.gap)={0.11*vdd+0.1} v(xref.gan)={0.11*vdd+0.1} v(xref.gbp)={0.11*vdd+0.1} v(xref.gbn)={0.11*vdd+0.1}
 
 * the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge
 .option method=gear reltol=1e-4 itl1=1000 chgtol=1e-16 trtol=1
@@ -58,6 +61,15 @@ clnr routn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
+
+* both instances get the same 2.5 mV input-pair offset (3.5 sigma of the pair) and unequal P and N resets, so that
+* the fast-settle network has a differential error to store and the 10 mV test can fail
+foreach inst n.xdut.xch n.xref
+  alter @{$inst}.xcore.xfdda.xm1pa.nsg13_lv_pmos[delvto] = 2.5m
+  alter @{$inst}.xcore.xfdda.xm1pb.nsg13_lv_pmos[delvto] = 2.5m
+  alter @{$inst}.xcore.xfdda.xrap.nsg13_lv_nmos[w] = 0.3u
+  alter @{$inst}.xfb.xsbp.nsg13_lv_pmos[w] = 3u
+end
 run
 let vod = v(outp) - v(outn)
 let vodref = v(routp) - v(routn)

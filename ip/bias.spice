@@ -26,17 +26,27 @@ XM3M2 N3M IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XS3E IB3 BIAS_EN N3E VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS3M IB3 MODE_BIAS N3M VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* power-down pull-ups, so that the core's PMOS bias diodes and every PMOS mirrored from them sit at Vsg = 0
+* (left floating, the diodes settle a little below VDD and the tails and second stage leak about 0.1 uA at 70 C)
+XPU1 IB1 BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPU2 IB2 BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPU3 IB3 BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * enable inverter
 XIP ENB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIN ENB BIAS_EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* VCM divider, 3.5 Mohm over 4 Mohm; the cmfb reference divider (26 Mohm) sits in parallel with the lower leg
+* VCM divider, 1 Mohm over 1.04 Mohm, with the cmfb reference divider (26 Mohm) in parallel with the lower leg
+* 0.5 Mohm at VCM charges both A nodes through fast-settle in 60 us, well inside the bias-settle count
 XSV VT ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRVT VT VCM VSS rhigh w=0.5u l=1183u
-XRVB VCM VSS VSS rhigh w=0.5u l=1352u
+XRVT VT VCM VSS rhigh w=0.5u l=338u
+XRVB VCM VSS VSS rhigh w=0.5u l=351.5u
 
-* VGB held at VSS by a wide tie, so that the gate resets return the gates to ground
-XTG VGB VDD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* VGB at 0.11 VDD from a 15.75 Mohm divider, so that an open gate reset sits at Vgs = -VGB and stays
+* far below the gate tunnelling current, while the gates stay low enough for the tails at 0.8 V
+XSG VTG ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRGT VTG VGB VSS rhigh w=0.5u l=4732u
+XRGB VGB VSS VSS rhigh w=0.5u l=591.5u
 
 * wire loads
 XW1 IREF VSS cparasitic c=20f

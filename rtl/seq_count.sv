@@ -1,4 +1,4 @@
-module seq_count #(parameter int N_BIAS = 4, N_GATE = 2, N_FS = 4) (
+module seq_count #(parameter int N_BIAS = 8, N_GATE = 2, N_FS = 4) (
   input  logic clk,
   input  logic rst_n,
   input  logic mode,

@@ -10,7 +10,7 @@ wimqfg wake-up sequencer on kit transistors, typical corner
 .param period  = {1 / 32768}
 .param edge    = 10n
 .param t_wake  = 100u
-.param t_mode  = 550u
+.param t_mode  = 800u
 
 .temp 27
 * trtol=1 and chgtol keep the PSP devices past the VDDL and reset edges
@@ -96,7 +96,7 @@ CREADY ready 0 10f
 
 .control
 set num_threads=1
-tran 1u 1000u
+tran 1u 1300u
 quit
 .endc
 
