@@ -27,4 +27,4 @@ clean:
 plots:
 	mkdir -p doc/plots
 	tclsh tcl/plot/plot.tcl build/signoff/wimqfg/spec doc/plots
-	for svg in doc/plots/*.svg; do magick -density 96 $$svg $${svg%.svg}.png && rm $$svg; done
+	for mvg in doc/plots/*.mvg; do magick mvg:$$mvg $${mvg%.mvg}.png && rm $$mvg; done

@@ -78,7 +78,7 @@ A MODE change while awake lowers READY and raises FS_GATE and FS on one edge, mo
 Results
 -------
 
-The figures are from the signoff run of 2026-12-25 on the schematics with estimated wire loads, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The CMRR is the worst of 20 fixed-seed mismatch samples at tt.
+The figures are from the signoff run in `make test` of 2026-12-25 (clean clone, commit of this revision) on the schematics with estimated wire loads, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The CMRR is the worst of 20 fixed-seed mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -110,12 +110,12 @@ The figures are from the signoff run of 2026-12-25 on the schematics with estima
      - 182
    * - CMRR at 50 Hz, worst sample (dB)
      - 66
-     - 51.7
+     - 52.7
      -
      -
    * - wake-up (ms)
      - 2
-     - 0.96
+     - 1.09
      - not settled
      - not settled
    * - supply current awake, ECG (uA)
@@ -159,6 +159,14 @@ The power-down current at fast splits into about 43 nA in the always-on standard
 Noise shares at fast (root-sum-square of each group's device totals, input-referred): input pairs 116 uV, gate resets 103 uV, leakers 86 uV, pseudo-resistors 23 uV, fast-settle switches 5.5 uV, well diodes 3.1 uV, the rest 34 uV. At tt the same groups give 61, 18, 80, 2.0, 1.6, 0.6 and 13 uV.
 
 DC current into the high-impedance nodes (noise bench operating point, pA): at tt, 0.12 pA out of each B node through its pseudo-resistor, 0.006 pA on each A node, and 4.0 pA of tunnelling into each quasi-floating gate, of which the leakers carry 3.2 pA and the open reset 0.5 pA. At fast, 2.2 pA on each B node and 3.8 pA on each A node, with 6.4 pA leaking out of each well through the input devices' junctions and 0.46 pA through the well diode, and 13.9 pA of tunnelling into each gate, of which the reset still carries 9.3 pA.
+
+The curves below are drawn by tcl/plot/plot.tcl (`make plots`) from the ac and wakeup benches of the same signoff run at tt. The wake-up plot shows the stored differential error of the fixed offset case settling into the 10 mV band at 1.09 ms while still drifting.
+
+.. image:: plots/ac_gain.png
+
+.. image:: plots/wakeup_differential.png
+
+.. image:: plots/wakeup_common_mode.png
 
 Estimated area
 --------------

@@ -101,7 +101,7 @@ Cases found later by reading the plan
    * - C2
      - The wake-up run has no differential error to settle, so its 10 mV test cannot fail.
      - Both the waking and the reference instance get a 2.5 mV input-pair offset and unequal P and N resets, set in the wakeup bench.
-     - Fixed in the bench, and the test now fails: the output settles at 0.96 ms at tt, but at slow and fast it is still 52 and 35 mV from the reference 2.6 ms after PD falls. Still open and listed; the counts are set later from the slow-corner run.
+     - Fixed in the bench, and the test now fails: the output settles at 1.09 ms at tt, but at slow and fast it is still 52 and 35 mV from the reference 2.6 ms after PD falls. Still open and listed; the counts are set later from the slow-corner run.
    * - C3
      - The CMFB loop closes inside the drawn core, so a probe at the core's outputs cannot open it.
      - The core has CMFB sense inputs of its own (SNP, SNN), joined to the outputs outside the core; the stability probe sits in that connection with the load and Miller caps on the amplifier side.

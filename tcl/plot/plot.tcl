@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# writes the datasheet's curves as SVG from the benches' wrdata tables; `make plots` turns them into PNG
+# writes the datasheet's curves as ImageMagick drawing files (MVG) from the benches' wrdata tables; `make plots` turns them into PNG
 
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]]]
 package require wimqfg::measure
@@ -52,15 +52,18 @@ proc plot {path title xlabel ylabel xscale curves} {
     set sx [expr {$plotwidth / ($xmax - $xmin)}]
     set sy [expr {$plotheight / ($ymax - $ymin)}]
 
-    set svg [list "<svg xmlns='http://www.w3.org/2000/svg' width='$width' height='$height' font-family='sans-serif' font-size='12'>"]
-    lappend svg "<rect width='$width' height='$height' fill='white'/>"
-    lappend svg "<text x='[expr {$width / 2}]' y='18' text-anchor='middle' font-size='14'>$title</text>"
+    set font /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf
+    set mvg [list "viewbox 0 0 $width $height" "fill white" "rectangle 0,0 $width,$height"]
+    lappend mvg "font '$font'" "stroke none" "fill black" "font-size 14" "text-anchor middle"
+    lappend mvg "text [expr {$width / 2}],18 '$title'" "font-size 12"
 
     # grid and ticks
+    set grid {}
+    set labels {}
     for {set y $ymin} {$y <= $ymax + 1e-9 * $ystep} {set y [expr {$y + $ystep}]} {
         set py [expr {$top + ($ymax - $y) * $sy}]
-        lappend svg "<line x1='$left' y1='$py' x2='[expr {$left + $plotwidth}]' y2='$py' stroke='#dddddd'/>"
-        lappend svg "<text x='[expr {$left - 6}]' y='[expr {$py + 4}]' text-anchor='end'>[number [expr {round($y / $ystep) * $ystep}]]</text>"
+        lappend grid "line $left,$py [expr {$left + $plotwidth}],$py"
+        lappend labels "text-anchor end" "text [expr {$left - 6}],[expr {$py + 4}] '[number [expr {round($y / $ystep) * $ystep}]]'"
     }
     if {$xscale eq "log"} {
         set ticks {}
@@ -78,12 +81,15 @@ proc plot {path title xlabel ylabel xscale curves} {
     }
     foreach {x label} $ticks {
         set px [expr {$left + ($x - $xmin) * $sx}]
-        lappend svg "<line x1='$px' y1='$top' x2='$px' y2='[expr {$top + $plotheight}]' stroke='#dddddd'/>"
-        lappend svg "<text x='$px' y='[expr {$top + $plotheight + 16}]' text-anchor='middle'>$label</text>"
+        lappend grid "line $px,$top $px,[expr {$top + $plotheight}]"
+        lappend labels "text-anchor middle" "text $px,[expr {$top + $plotheight + 16}] '$label'"
     }
-    lappend svg "<rect x='$left' y='$top' width='$plotwidth' height='$plotheight' fill='none' stroke='black'/>"
-    lappend svg "<text x='[expr {$left + $plotwidth / 2}]' y='[expr {$height - 12}]' text-anchor='middle'>$xlabel</text>"
-    lappend svg "<text x='16' y='[expr {$top + $plotheight / 2}]' text-anchor='middle' transform='rotate(-90 16 [expr {$top + $plotheight / 2}])'>$ylabel</text>"
+    lappend mvg {*}$labels
+    lappend mvg "fill none" "stroke #dddddd" "stroke-width 1" {*}$grid
+    lappend mvg "stroke black" "rectangle $left,$top [expr {$left + $plotwidth}],[expr {$top + $plotheight}]"
+    lappend mvg "stroke none" "fill black" "text-anchor middle"
+    lappend mvg "text [expr {$left + $plotwidth / 2}],[expr {$height - 12}] '$xlabel'"
+    lappend mvg "push graphic-context" "translate 16,[expr {$top + $plotheight / 2}]" "rotate -90" "text 0,0 '$ylabel'" "pop graphic-context"
 
     # curves and legend
     set index 0
@@ -97,15 +103,14 @@ proc plot {path title xlabel ylabel xscale curves} {
             }
             lappend points [format %.1f,%.1f [expr {$left + ($x - $xmin) * $sx}] [expr {$top + ($ymax - $y) * $sy}]]
         }
-        lappend svg "<polyline fill='none' stroke='$colour' stroke-width='1.5' points='[join $points { }]'/>"
         set ly [expr {$top + 16 + 16 * $index}]
-        lappend svg "<line x1='[expr {$left + $plotwidth - 150}]' y1='$ly' x2='[expr {$left + $plotwidth - 125}]' y2='$ly' stroke='$colour' stroke-width='2'/>"
-        lappend svg "<text x='[expr {$left + $plotwidth - 120}]' y='[expr {$ly + 4}]'>$label</text>"
+        lappend mvg "fill none" "stroke $colour" "stroke-width 1.5" "polyline [join $points { }]"
+        lappend mvg "line [expr {$left + $plotwidth - 150}],$ly [expr {$left + $plotwidth - 125}],$ly"
+        lappend mvg "stroke none" "fill black" "text-anchor start" "text [expr {$left + $plotwidth - 120}],[expr {$ly + 4}] '$label'"
         incr index
     }
-    lappend svg "</svg>"
     set file [open $path w]
-    puts $file [join $svg \n]
+    puts $file [join $mvg \n]
     close $file
 }
 
@@ -136,7 +141,7 @@ foreach mode {ecg emg} {
     set table [read_table [file join $runs ac tt ac_$mode.dat] {frequency gdb}]
     lappend curves [list "[string toupper $mode] mode" [column $table frequency] [column $table gdb]]
 }
-plot [file join $out ac_gain.svg] "Closed-loop gain, tt, 0.9 V, 27 C" "frequency (Hz)" "gain (dB)" log $curves
+plot [file join $out ac_gain.mvg] "Closed-loop gain, tt, 0.9 V, 27 C" "frequency (Hz)" "gain (dB)" log $curves
 
 # wake-up
 set table [read_table [file join $runs wakeup tt wakeup.dat] {time vod vodref vocm vdd}]
@@ -146,8 +151,8 @@ foreach name {vod vodref} label {"differential output" "reference instance"} {
     lassign [thin $time [lmap v [column $table $name] {expr {$v * 1e3}}] 2000] xs ys
     lappend curves [list $label $xs $ys]
 }
-plot [file join $out wakeup_differential.svg] "Wake-up from a dead supply, tt" "time (ms)" "differential output (mV)" lin $curves
+plot [file join $out wakeup_differential.mvg] "Wake-up from a dead supply, tt" "time (ms)" "differential output (mV)" lin $curves
 lassign [thin $time [column $table vocm] 2000] xs ys
 lassign [thin $time [lmap v [column $table vdd] {expr {$v / 2}}] 2000] xs2 ys2
-plot [file join $out wakeup_common_mode.svg] "Wake-up from a dead supply, tt" "time (ms)" "output common mode (V)" lin \
+plot [file join $out wakeup_common_mode.mvg] "Wake-up from a dead supply, tt" "time (ms)" "output common mode (V)" lin \
     [list [list "common mode" $xs $ys] [list "VDD/2" $xs2 $ys2]]

@@ -28,8 +28,8 @@ Figures from `signoff run signoff/wimqfg.toml` in CI on 2026-12-25, every block 
 | fhigh_ecg (Hz) | at least 150 | 1426 | 1188 | 5188 | met |
 | fhigh_emg (Hz) | at least 1000 | 3051 | 2456 | 9440 | met |
 | noise (uVrms, 0.5 to 150 Hz) | at most 4 | 103 | 57 | 182 | missed |
-| cmrr (dB, 50 Hz, worst of 20 samples) | at least 66 | 51.7 | | | missed |
-| wakeup (ms) | at most 2 | 0.96 | not settled | not settled | missed at slow and fast |
+| cmrr (dB, 50 Hz, worst of 20 samples) | at least 66 | 52.7 | | | missed |
+| wakeup (ms) | at most 2 | 1.09 | not settled | not settled | missed at slow and fast |
 | idd_ecg (uA) | at most 8 | 6.02 | | | met |
 | idd_pd (nA) | at most 50 | | | 78.8 | missed |
 | pm_ecg (deg) | at least 55 | 90.8 | 90.8 | 91.5 | met |
@@ -41,6 +41,8 @@ Figures from `signoff run signoff/wimqfg.toml` in CI on 2026-12-25, every block 
 | hp_ecg (Hz, project row) | at most 1 | 1.66 | 0.23 | 13.5 | missed at tt and fast |
 | hp_emg (Hz, project row) | at most 1 | 2.30 | 0.25 | 13.2 | missed at tt and fast |
 | model_gain, logic_*, flow_* | | | | | not built yet |
+
+![closed-loop gain at tt](doc/plots/ac_gain.png)
 
 Every miss is in signoff/pending with its reason. "Not settled" means the differential output was still more than 10 mV from the reference instance when the record ended, 2.6 ms after PD fell.
 
