@@ -6,14 +6,6 @@ namespace import ::wimqfg::measure::*
 set signal_hz 20.0
 set delay 2e-3
 
-proc step {label script} {
-    try {
-        uplevel 1 $script
-    } on error message {
-        error "$label: $message"
-    }
-}
-
 proc main {} {
     set folder [signoff_dir]
     require_dc_op [file join $folder run.log]

@@ -6,14 +6,6 @@ namespace import ::wimqfg::measure::*
 # both outputs must stay in their bands this long before the record ends, so the deck has to run that far past the slowest exit
 set hold 0.5e-3
 
-proc step {label script} {
-    try {
-        uplevel 1 $script
-    } on error message {
-        error "$label: $message"
-    }
-}
-
 proc main {} {
     set folder [signoff_dir]
     require_dc_op [file join $folder run.log]

@@ -4,7 +4,7 @@ namespace eval ::wimqfg::measure {
     namespace export read_table read_pairs column signoff_dir figure \
         interpolate_log crossing settle_time corner_above corner_below \
         phase_margin integrate_rms worst require_dc_op read_print \
-        noise_devices tian_loop sine_fit
+        noise_devices tian_loop sine_fit step
 }
 
 # checks
@@ -254,6 +254,15 @@ proc ::wimqfg::measure::require_dc_op {path} {
                 error "$path line $number: the DC operating point did not converge (\"[string trim $line]\")"
             }
         }
+    }
+}
+
+# the error of script, named by label
+proc ::wimqfg::measure::step {label script} {
+    try {
+        uplevel 1 $script
+    } on error message {
+        error "$label: $message"
     }
 }
 

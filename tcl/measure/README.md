@@ -35,6 +35,7 @@ Every list argument must hold plain decimal numbers (`nan`, `inf` and hex are re
 | `noise_devices pairs ?prefix?` | dict of device instance to its total, from the names `<prefix>_<device>` (`inoise_total` by default) | a device total is negative or not a number |
 | `worst values ?mode?` | dict with `value` and `index` of the minimum (`min`, the default) or maximum (`max`), the first one on a tie | the list is empty or holds a non-number |
 | `signoff_dir` | the folder named by `SIGNOFF_DIR` | the variable is unset or names no folder |
+| `step label script` | the result of `script`, run in the caller's frame | `script` fails; its message is prefixed with `label:` |
 | `figure name value` | prints `name = value` with six significant digits | |
 
 `ref` in `settle_time` is a number or a list on the same grid as `t`. When `hold` is omitted, the band must hold for a tenth of the time from `after` to the end of the record. A signal that is still inside the band only for its last few samples is therefore never reported as settled.
