@@ -176,4 +176,6 @@ No layout is drawn yet. The capacitors take 0.215 mm² (Cin, C2, Cq, Cc and the 
 Known limits of this cut
 ------------------------
 
+The IREF mirror runs about 27 % high at 27 C, because its outputs sit near 0.5 V against 0.19 V on its diode, so every branch carries about a quarter more than its nominal current (the tails about 1.27 uA); the supply current row still holds.
+
 Noise and CMRR are set by the quasi-floating gates. The kit's 2 nm gate oxide tunnels 4 pA (27 C) to 14 pA (70 C, fast) into each gate, which the leakers must carry, so with Cq = 10 pF the gate's high-pass corner lies at a few hertz. The gate's shot noise then lands in band, and the mismatch of the gate's conductance converts common mode to differential at 50 Hz. The leakage of the input devices' own junctions into their wells (6 to 8 pA per well at 70 C, fast) lowers the B-side pseudo-resistors, so the low corner rises to about 13 Hz and the gain at 20 Hz falls at the fast corner. The next cut has to size Cq, Cin and the input devices together against these currents.

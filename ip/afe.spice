@@ -2,7 +2,7 @@
 
 .subckt afe VDD VSS INP INN IREF CLK MODE PD OUTP OUTN READY
 
-* logic supply header, open in power-down, 4u so that VDDL is back within 10 ns of PD falling
+* logic supply header, open in power-down; 4u brings VDDL back within about 10 ns in the sequencer's own transistor run
 XHDR VDDL PD VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.76p ps=4.68u pd=4.76u
 
 * sequencer, always-on part on VDD and counting part on VDDL

@@ -27,7 +27,7 @@ XS3E IB3 BIAS_EN N3E VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XS3M IB3 MODE_BIAS N3M VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * power-down pull-ups, so that the core's PMOS bias diodes and every PMOS mirrored from them sit at Vsg = 0
-* (left floating, the diodes settle a little below VDD and the tails and second stage leak about 0.1 uA at 70 C)
+* (left floating, the diodes settled a little below VDD and the mirrored devices leaked about 65 nA at 70 C, fast)
 XPU1 IB1 BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPU2 IB2 BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPU3 IB3 BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -42,8 +42,9 @@ XSV VT ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XRVT VT VCM VSS rhigh w=0.5u l=338u
 XRVB VCM VSS VSS rhigh w=0.5u l=351.5u
 
-* VGB at 0.11 VDD from a 15.75 Mohm divider, so that an open gate reset sits at Vgs = -VGB and stays
-* far below the gate tunnelling current, while the gates stay low enough for the tails at 0.8 V
+* VGB at 0.11 VDD from a 15.75 Mohm divider, so that an open gate reset sits at Vgs = -VGB and carries less than
+* the leakers at 27 C (at 70 C, fast, it still carries two thirds of the gate current), while the gates stay low
+* enough for the tails at 0.8 V
 XSG VTG ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRGT VTG VGB VSS rhigh w=0.5u l=4732u
 XRGB VGB VSS VSS rhigh w=0.5u l=591.5u
