@@ -42,17 +42,24 @@ let op_outp_v = v(outp)
 let op_outn_v = v(outn)
 print op_outp_v op_outn_v
 
-ac lin 1 50 50
-let adm = mag(v(outp, outn)) / mag(v(sp, cm))
+* a false or unsettled operating point gives no figure
+let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)
+let sane = sane & (v(xdut.ap) gt 0.1) & (v(xdut.bp) gt 0.1) & (v(xdut.bp) lt v(vdd))
+if sane = 1
+  ac lin 1 50 50
+  let adm = mag(v(outp, outn)) / mag(v(sp, cm))
 
-alter vsig acmag = 0
-alter vcm acmag = 1
-ac lin 1 50 50
-let acm = mag(v(outp, outn)) / mag(v(cm))
+  alter vsig acmag = 0
+  alter vcm acmag = 1
+  ac lin 1 50 50
+  let acm = mag(v(outp, outn)) / mag(v(cm))
 
-let cmrr50_db = db(ac1.adm / acm)
-let adm50_db = db(ac1.adm)
-let acm50_db = db(acm)
-print adm50_db acm50_db cmrr50_db
+  let cmrr50_db = db(ac1.adm / acm)
+  let adm50_db = db(ac1.adm)
+  let acm50_db = db(acm)
+  print adm50_db acm50_db cmrr50_db
+else
+  echo "operating point is not plausible, so no CMRR is measured"
+end
 .endc
 .end

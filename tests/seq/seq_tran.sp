@@ -96,7 +96,7 @@ CREADY ready 0 10f
 
 .control
 set num_threads=1
-tran 1u 1300u
+tran 1u 1600u
 quit
 .endc
 
