@@ -81,7 +81,7 @@ Findings of the plan review
      - risks CI time
      - The ecg bench stops its clock a few cycles after READY.
      - CI time of the ecg bench.
-     - The ecg and wakeup benches stop their clocks 28 periods in. The standard cells still need tight tolerances (see the note on simulator settings), so the ecg bench took 887 s at slow and the supply bench, whose clock runs throughout, 964 s at fast, in a whole CI run of 16.3 minutes on 8 cores.
+     - The ecg and wakeup benches stop their clocks 28 periods in. The standard cells still need tight tolerances (see the note on simulator settings), so the ecg bench took 887 s at slow and the supply bench, whose clock runs throughout, 964 s at fast, in a whole CI run of 16.3 to 16.7 minutes on 8 cores.
 
 Cases found later by reading the plan
 -------------------------------------

@@ -60,7 +60,7 @@ Build everything from source and run every test, including `signoff run` on each
 
     make test
 
-`.ci/run` installs what is missing from Debian and calls `make test`. `make seq-tran` runs the sequencer alone on transistors (about 6 minutes) and is not part of `make test`.
+`.ci/run` installs what is missing from Debian and calls `make test`. `make seq-tran` runs the sequencer alone on transistors (13 checks, about 10 minutes) and is not part of `make test`.
 
 ## Layout of the repository
 
