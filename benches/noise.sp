@@ -62,8 +62,8 @@ print op_ap_pr_pa op_bp_pr_pa
 * what the nodes carry, in pA into each device terminal on the node
 let op_ap_pair_bulk_pa = (@n.xdut.xcore.xfdda.xm1pa.nsg13_lv_pmos[ibe] + @n.xdut.xcore.xfdda.xm1pb.nsg13_lv_pmos[ibe]) * 1e12
 let op_bp_pair_bulk_pa = (@n.xdut.xcore.xfdda.xm2pa.nsg13_lv_pmos[ibe] + @n.xdut.xcore.xfdda.xm2pb.nsg13_lv_pmos[ibe]) * 1e12
-let op_ap_well_pa = (@d.xdut.xcore.xfdda.xdap.xdnwpsub.douter[id] + @d.xdut.xcore.xfdda.xdap.xdnwpsub.douteredge0[id]) * -1e12
-let op_bp_well_pa = (@d.xdut.xcore.xfdda.xdbp.xdnwpsub.douter[id] + @d.xdut.xcore.xfdda.xdbp.xdnwpsub.douteredge0[id]) * -1e12
+let op_ap_well_pa = (@d.xdut.xcaps.xdap.xdnwpsub.douter[id] + @d.xdut.xcaps.xdap.xdnwpsub.douteredge0[id]) * -1e12
+let op_bp_well_pa = (@d.xdut.xcaps.xdbp.xdnwpsub.douter[id] + @d.xdut.xcaps.xdbp.xdnwpsub.douteredge0[id]) * -1e12
 let op_ap_switch_gate_pa = @n.xdut.xfb.xsap.nsg13_lv_pmos[ige] * -1e12
 let op_bp_switch_gate_pa = @n.xdut.xfb.xsbp.nsg13_lv_pmos[ige] * -1e12
 print op_ap_pair_bulk_pa op_bp_pair_bulk_pa op_ap_well_pa op_bp_well_pa op_ap_switch_gate_pa op_bp_switch_gate_pa

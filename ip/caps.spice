@@ -15,6 +15,14 @@ XCCN O1N ZN cap_cmim w=109.5u l=109.5u
 XRZP ZP OUTP VSS rhigh w=1u l=32u
 XRZN ZN OUTN VSS rhigh w=1u l=32u
 
+* input wells to substrate, two 6.8u x 3.3u wells (with their taps) on each input node
+* the kit's isolbox with its inner junction shorted is its NWell-to-substrate diode ddnwpsub alone; it sits here and
+* not in the core because the core's extraction gives no n-well junction
+XDAP AP AP VSS isolbox w=6.8u l=3.3u mf=2
+XDAN AN AN VSS isolbox w=6.8u l=3.3u mf=2
+XDBP BP BP VSS isolbox w=6.8u l=3.3u mf=2
+XDBN BN BN VSS isolbox w=6.8u l=3.3u mf=2
+
 * wire loads
 XW1 ZP VSS cparasitic c=150f
 XW2 ZN VSS cparasitic c=150f

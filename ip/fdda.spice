@@ -25,13 +25,6 @@ XM2PB O1N GBP S2 BP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.
 XM2NA O1P GBN S2 BN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XM2NB O1P GBN S2 BN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* input wells to substrate, two 6.8u x 3.3u wells (with their taps) on each input node
-* the kit's isolbox with its inner junction shorted is its NWell-to-substrate diode ddnwpsub alone
-XDAP AP AP VSS isolbox w=6.8u l=3.3u mf=2
-XDAN AN AN VSS isolbox w=6.8u l=3.3u mf=2
-XDBP BP BP VSS isolbox w=6.8u l=3.3u mf=2
-XDBN BN BN VSS isolbox w=6.8u l=3.3u mf=2
-
 * split loads in 2u fingers like their diodes, 0.5 uA fixed and 0.5 uA trimmed by the cmfb, so that the trim covers the mirror errors at every corner
 * L = 8u because the NMOS output conductance in weak inversion sets the first-stage gain
 XMLFP O1P VBN VSS VSS sg13_lv_nmos w=10u l=8u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14.2u
