@@ -21,6 +21,7 @@ proc step {name command} {
 
 step "sequencer rtl testbench" {make --no-print-directory test-seq}
 step "measurement procedures" {make --no-print-directory test-measure}
+step "noise floor model" {make --no-print-directory test-floor}
 foreach config $argv {
     step "signoff run $config" [list signoff run $config]
 }
