@@ -1,6 +1,6 @@
 * bias bank: mode-scaled mirrors from IREF, mid-supply VCM and the gate-reset level VGB
 
-.subckt bias VDD VSS IREF MODE_BIAS BIAS_EN IB1 IB2 IB3 VGB VCM
+.subckt bias VDD VSS IREF MODE_BIAS BIAS_EN IB1 IB2 IB3 VGB VGR0 VCM VPR
 
 * reference, stays on in power-down so that the driven pin neither floats nor loads VDD
 XMREF IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -46,8 +46,18 @@ XRVB VCM VSS VSS rhigh w=0.5u l=351.5u
 * the leakers at 27 C (at 70 C, fast, it still carries two thirds of the gate current), while the gates stay low
 * enough for the tails at 0.8 V
 XSG VTG ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRGT VTG VGB VSS rhigh w=0.5u l=4732u
-XRGB VGB VSS VSS rhigh w=0.5u l=591.5u
+XRGT VTG VGR0 VSS rhigh w=0.5u l=3992.6u
+* VGR0, the gate reset level, 0.22 VDD: near the level the gates hold with their leakers at 27 C
+XRGR VGR0 VGB VSS rhigh w=0.5u l=638.8u
+XRGB VGB VSS VSS rhigh w=0.5u l=692.1u
+
+* VPR, the gate level of the B-side pseudo-resistors: a device of their kind (0.15u fingers) 30000 times wider for
+* its length carries 1 nA from VCM, so the pseudo-resistors pass about 0.03 pA at zero bias (0.5 Tohm) and track
+* their own threshold at every corner
+XPRD VPR VPR VCM VCM sg13_lv_pmos w=360u l=8u ng=2400
+XPRS VPR BIAS_EN NPR VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* about 1 nA from IREF's 2u/2u diode, a narrow long device
+XPRM NPR IREF VSS VSS sg13_lv_nmos w=0.15u l=150u ng=1
 
 * wire loads
 XW1 IREF VSS cparasitic c=20f

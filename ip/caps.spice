@@ -2,11 +2,11 @@
 
 .subckt caps VSS AP AN BP BN GAP GAN GBP GBN O1P O1N OUTP OUTN
 
-* cq, 10 pF so the gate follows its well above the leaker corner; bottom plate on the well
-XCQAP GAP AP cap_cmim w=81.6u l=81.6u
-XCQAN GAN AN cap_cmim w=81.6u l=81.6u
-XCQBP GBP BP cap_cmim w=81.6u l=81.6u
-XCQBN GBN BN cap_cmim w=81.6u l=81.6u
+* cq, 80 pF, where the floor of the input-noise note is lowest within its area budget; bottom plate on the well
+XCQAP GAP AP cap_cmim w=231u l=231u
+XCQAN GAN AN cap_cmim w=231u l=231u
+XCQBP GBP BP cap_cmim w=231u l=231u
+XCQBN GBN BN cap_cmim w=231u l=231u
 
 * cc, 18 pF for about 110 kHz unity gain in ECG mode, so that the loop gain at 20 Hz stays above 5000; bottom plate on the resistor side
 XCCP O1P ZP cap_cmim w=109.5u l=109.5u
@@ -27,9 +27,9 @@ XDBN BN BN VSS isolbox w=6.8u l=3.3u mf=2
 XW1 ZP VSS cparasitic c=150f
 XW2 ZN VSS cparasitic c=150f
 * cq bottom plates, about 6 aF/um2 from Metal5 to substrate
-XW3 AP VSS cparasitic c=40f
-XW4 AN VSS cparasitic c=40f
-XW5 BP VSS cparasitic c=40f
-XW6 BN VSS cparasitic c=40f
+XW3 AP VSS cparasitic c=320f
+XW4 AN VSS cparasitic c=320f
+XW5 BP VSS cparasitic c=320f
+XW6 BN VSS cparasitic c=320f
 
 .ends caps

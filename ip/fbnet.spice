@@ -1,6 +1,6 @@
 * capacitive gain network, sub-hertz pseudo-resistors and their fast-settle switches
 
-.subckt fbnet VSS INP INN AP AN BP BN OUTP OUTN VCM FS FSB
+.subckt fbnet VSS INP INN AP AN BP BN OUTP OUTN VCM VPR FS FSB
 
 * input caps, 61.2 pF, 2 % above 100 cf to make up for the loop gain of about 44 at 20 Hz; bottom plate on the electrode side
 XCINP AP INP cap_cmim w=201.94u l=201.94u
@@ -18,18 +18,17 @@ XPAP2 VCM VCM AP VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u 
 XPAN1 AN AN VCM VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XPAN2 VCM VCM AN VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* B-side pseudo-resistors to the outputs, wells on the outputs
-XPBP1 BP BP OUTP OUTP sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XPBP2 OUTP OUTP BP OUTP sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XPBN1 BN BN OUTN OUTN sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XPBN2 OUTN OUTN BN OUTN sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* B-side pseudo-resistors to the outputs, gates on VPR and wells on the outputs; long, because their gate
+* capacitance goes to VPR and not across cf
+XPBP1 BP VPR OUTP OUTP sg13_lv_pmos w=0.15u l=100u ng=1
+XPBN1 BN VPR OUTN OUTN sg13_lv_pmos w=0.15u l=100u ng=1
 
 * fast-settle switches, PMOS in the low-impedance side's well so that no junction leaks into A or B
-XSAP AP FSB VCM VCM sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSAN AN FSB VCM VCM sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSAP AP FSB VCM VCM sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSAN AN FSB VCM VCM sg13_lv_pmos w=0.3u l=0.13u ng=1
 * wider on the B side, where the switch and c2 set a pole in the follower loop
-XSBP BP FSB OUTP OUTP sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSBN BN FSB OUTN OUTN sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSBP BP FSB OUTP OUTP sg13_lv_pmos w=0.3u l=0.13u ng=1
+XSBN BN FSB OUTN OUTN sg13_lv_pmos w=0.3u l=0.13u ng=1
 * narrow NMOS halves, because at wake-up VCM and the outputs start near 0 V where the PMOS halves are off
 XNAP AP FS VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XNAN AN FS VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u

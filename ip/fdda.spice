@@ -1,6 +1,6 @@
 * fully differential difference amplifier with bulk-driven quasi-floating-gate input pairs
 
-.subckt fdda VDD VSS AP AN BP BN GAP GAN GBP GBN O1P O1N OUTP OUTN VGB IB1 IB2 CMC FSG
+.subckt fdda VDD VSS AP AN BP BN GAP GAN GBP GBN O1P O1N OUTP OUTN VGB VGR0 IB1 IB2 CMC FSG
 
 * tail and load bias from IB1
 XMB1 IB1 IB1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -14,16 +14,21 @@ XMT1 S1 IB1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23
 XMT2 S2 IB1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
 * pair 1, wells AP and AN; each device is two 5u halves in wells of their own
-XM1PA O1P GAP S1 AP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM1PB O1P GAP S1 AP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM1NA O1N GAN S1 AN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM1NB O1N GAN S1 AN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM1PA DP GAP S1 AP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM1PB DP GAP S1 AP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM1NA DN GAN S1 AN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM1NB DN GAN S1 AN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * pair 2, wells BP and BN, cross-coupled drains
-XM2PA O1N GBP S2 BP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM2PB O1N GBP S2 BP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM2NA O1P GBN S2 BN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM2NB O1P GBN S2 BN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM2PA DN GBP S2 BP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM2PB DN GBP S2 BP sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM2NA DP GBN S2 BN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM2NB DP GBN S2 BN sg13_lv_pmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* drain cascodes on VGB at a third of the input devices' current density, so that the input drains sit about
+* 40 mV plus the leaker drop below the sources, near the wells, and their gate-edge junctions carry almost nothing
+XMCP O1P VGB DP DP sg13_lv_pmos w=60u l=2u ng=12
+XMCN O1N VGB DN DN sg13_lv_pmos w=60u l=2u ng=12
 
 * split loads in 2u fingers like their diodes, 0.5 uA fixed and 0.5 uA trimmed by the cmfb, so that the trim covers the mirror errors at every corner
 * L = 8u because the NMOS output conductance in weak inversion sets the first-stage gain
@@ -51,26 +56,47 @@ XM3CN OUTN VNC D3N VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 XMBC1 VNC IB2 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBC2 VNC VNC VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* qfg leakers, anti-parallel PMOS diodes in a well on VGB, long so that their own off current stays below the gate tunnelling current
-XLAP1 VGB VGB GAP VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XLAP2 GAP GAP VGB VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XLAN1 VGB VGB GAN VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XLAN2 GAN GAN VGB VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XLBP1 VGB VGB GBP VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XLBP2 GBP GBP VGB VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XLBN1 VGB VGB GBN VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XLBN2 GBN GBN VGB VGB sg13_lv_pmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* qfg leakers, anti-parallel PMOS diodes in a well on VGB; W/L 0.01 so that their off current stays below the gate
+* current, and 100 um2 because below the gate corner their own flicker lands on the gate
+XLAP1 VGB VGB GAP VGB sg13_lv_pmos w=1u l=100u ng=1
+XLAP2 GAP GAP VGB VGB sg13_lv_pmos w=1u l=100u ng=1
+XLAN1 VGB VGB GAN VGB sg13_lv_pmos w=1u l=100u ng=1
+XLAN2 GAN GAN VGB VGB sg13_lv_pmos w=1u l=100u ng=1
+XLBP1 VGB VGB GBP VGB sg13_lv_pmos w=1u l=100u ng=1
+XLBP2 GBP GBP VGB VGB sg13_lv_pmos w=1u l=100u ng=1
+XLBN1 VGB VGB GBN VGB sg13_lv_pmos w=1u l=100u ng=1
+XLBN2 GBN GBN VGB VGB sg13_lv_pmos w=1u l=100u ng=1
 
-* gate resets, narrow for little overlap tunnelling and long because their off current is shot noise on the gates
-XRAP GAP FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XRAN GAN FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XRBP GBP FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XRBN GBN FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* gate resets to VGR, a node that floats once they open, so that an open reset has no voltage across it; L = 4u
+* keeps their off conductance, whose noise lands on the gates, small at 70 C and still resets 80 pF in 0.1 ms
+XRAP GAP FSG VGR VSS sg13_lv_nmos w=0.15u l=4u ng=1
+XRAN GAN FSG VGR VSS sg13_lv_nmos w=0.15u l=4u ng=1
+XRBP GBP FSG VGR VSS sg13_lv_nmos w=0.15u l=4u ng=1
+XRBN GBN FSG VGR VSS sg13_lv_nmos w=0.15u l=4u ng=1
+* VGR is driven from the reset buffer only while FSG is high; the buffer output then goes to VDD, so the switch is
+* a stack of two long devices at Vgs = -VGR, which keeps its leakage into VGR far below the gate current at 70 C
+XRT1 VGRB FSG VGRM VSS sg13_lv_nmos w=0.15u l=4u ng=1
+XRT2 VGRM FSG VGR VSS sg13_lv_nmos w=0.15u l=4u ng=1
+
+* reset buffer, VGR0 to VGRB, on only while FSG is high; 0.5 uA from five units of the tail bias charges the
+* four 80 pF gates in about 50 us, and the pull-up takes its output to VDD when it is off
+XRBT TR IB1 VDD VDD sg13_lv_pmos w=10u l=4u ng=5
+XRBE TB FSGB TR VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRB1 XR VGR0 TB VDD sg13_lv_pmos w=4u l=1u ng=1
+XRB2 VGRB VGRB TB VDD sg13_lv_pmos w=4u l=1u ng=1
+XRB3 XR XR VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XRB4 VGRB XR VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XRBU VGRB FSG VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XRBIP FSGB FSG VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XRBIN FSGB FSG VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * wire loads
 XW1 O1P VSS cparasitic c=20f
 XW2 O1N VSS cparasitic c=20f
 XW3 S1 VSS cparasitic c=10f
+XW13 DP VSS cparasitic c=10f
+XW14 DN VSS cparasitic c=10f
+XW15 VGR VSS cparasitic c=20f
 XW9 D3P VSS cparasitic c=5f
 XW10 D3N VSS cparasitic c=5f
 XW11 D4P VSS cparasitic c=5f
