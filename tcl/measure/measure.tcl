@@ -1,10 +1,12 @@
 package require Tcl 8.6
+package require math::interpolate
+package require math::linearalgebra
+package require math::complexnumbers
 
 namespace eval ::wimqfg::measure {
-    namespace export read_table read_pairs column signoff_dir figure \
-        interpolate_log crossing settle_time corner_above corner_below \
-        phase_margin integrate_rms worst require_dc_op read_print \
-        noise_devices tian_loop sine_fit step
+    namespace path ::math::complexnumbers
+    namespace export read_table column signoff_dir figure crossing settle_time \
+        phase_margin worst require_dc_op read_print noise_devices tian_loop sine_fit step
 }
 
 # checks
@@ -43,26 +45,6 @@ proc ::wimqfg::measure::Positive {values what} {
     foreach value $values {
         if {$value <= 0} {
             error "$what holds $value, which is not positive"
-        }
-    }
-}
-
-proc ::wimqfg::measure::Log10 {values} {
-    lmap value $values {expr {log10($value)}}
-}
-
-proc ::wimqfg::measure::Interpolate {x y at} {
-    if {$at < [lindex $x 0] || $at > [lindex $x end]} {
-        error "$at is outside the data ([lindex $x 0] to [lindex $x end])"
-    }
-    set last [expr {[llength $x] - 1}]
-    for {set index 0} {$index < $last} {incr index} {
-        set x1 [lindex $x $index+1]
-        if {$at <= $x1} {
-            set x0 [lindex $x $index]
-            set y0 [lindex $y $index]
-            set y1 [lindex $y $index+1]
-            return [expr {$y0 + ($y1 - $y0) * double($at - $x0) / ($x1 - $x0)}]
         }
     }
 }
@@ -161,36 +143,6 @@ proc ::wimqfg::measure::column {table name} {
         error "no column $name (columns: [join [dict keys $table] { }])"
     }
     dict get $table $key
-}
-
-proc ::wimqfg::measure::read_pairs {path} {
-    set text [ReadText $path]
-
-    set pairs [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-        if {[llength $fields] != 2} {
-            error "$path line $number: [llength $fields] fields, a name and a value expected"
-        }
-        lassign $fields name value
-        set name [string tolower $name]
-        if {![IsNumber $value]} {
-            error "$path line $number: value of $name is not a number: \"$value\""
-        }
-        if {[dict exists $pairs $name]} {
-            error "$path line $number: $name is listed twice"
-        }
-        dict set pairs $name [expr {double($value)}]
-    }
-    if {![dict size $pairs]} {
-        error "$path is empty"
-    }
-    return $pairs
 }
 
 proc ::wimqfg::measure::read_print {path} {
@@ -364,57 +316,6 @@ proc ::wimqfg::measure::settle_time {t y ref tol {after {}} {hold {}}} {
     return $settled
 }
 
-proc ::wimqfg::measure::Solve {matrix vector} {
-    set size [llength $vector]
-    set scale 0.0
-    foreach row $matrix {
-        foreach value $row {
-            set scale [expr {max($scale, abs($value))}]
-        }
-    }
-
-    # elimination with partial pivoting
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) <= 1e-12 * $scale} {
-            error "the normal equations are singular"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-            set swap [lindex $vector $pivot]
-            lset vector $pivot [lindex $vector $column]
-            lset vector $column $swap
-        }
-        set diagonal [lindex $matrix $column $column]
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / $diagonal}]
-            for {set index $column} {$index < $size} {incr index} {
-                lset matrix $row $index [expr {[lindex $matrix $row $index]
-                    - $factor * [lindex $matrix $column $index]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
-    }
-
-    # back substitution
-    set solution [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set index [expr {$row + 1}]} {$index < $size} {incr index} {
-            set sum [expr {$sum - [lindex $matrix $row $index] * [lindex $solution $index]}]
-        }
-        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $solution
-}
-
 proc ::wimqfg::measure::sine_fit {t y f t1 t2} {
     Series $t $y time signal
     Number $f frequency
@@ -465,18 +366,14 @@ proc ::wimqfg::measure::sine_fit {t y f t1 t2} {
             [expr {($time - $middle) / $length}]]
     }
 
-    set matrix [lrepeat 4 [lrepeat 4 0.0]]
-    set vector [lrepeat 4 0.0]
-    foreach row $rows weight $weights value $values {
-        for {set i 0} {$i < 4} {incr i} {
-            set wi [expr {$weight * [lindex $row $i]}]
-            lset vector $i [expr {[lindex $vector $i] + $wi * $value}]
-            for {set j 0} {$j < 4} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + $wi * [lindex $row $j]}]
-            }
-        }
+    set weighted [lmap row $rows weight $weights {::math::linearalgebra::scale $weight $row}]
+    set transposed [::math::linearalgebra::transpose $weighted]
+    set normal [::math::linearalgebra::matmul $transposed $rows]
+    set singular [lindex [::math::linearalgebra::determineSVD $normal] 1]
+    if {[::tcl::mathfunc::min {*}$singular] <= 1e-12 * [::tcl::mathfunc::max {*}$singular]} {
+        error [format "a sine of %.6g Hz cannot be told from an offset and a ramp in the window %.6g to %.6g" $f $t1 $t2]
     }
-    lassign [Solve $matrix $vector] a b c d
+    lassign [::math::linearalgebra::solvePGauss $normal [::math::linearalgebra::matmul $transposed $values]] a b c d
 
     set power 0.0
     foreach row $rows weight $weights value $values {
@@ -490,58 +387,6 @@ proc ::wimqfg::measure::sine_fit {t y f t1 t2} {
 }
 
 # frequency domain
-
-proc ::wimqfg::measure::interpolate_log {f y at} {
-    Series $f $y frequency value
-    Positive $f frequency
-    Number $at frequency
-    if {$at < [lindex $f 0] || $at > [lindex $f end]} {
-        error "$at Hz is outside the data ([lindex $f 0] to [lindex $f end] Hz)"
-    }
-    Interpolate [Log10 $f] $y [expr {log10($at)}]
-}
-
-proc ::wimqfg::measure::Corner {f gdb fref drop side} {
-    set reference [interpolate_log $f $gdb $fref]
-    Number $drop drop
-    if {$drop <= 0} {
-        error "drop $drop is not positive"
-    }
-    set target [expr {$reference - $drop}]
-
-    set indices {}
-    set index 0
-    foreach value $f {
-        if {($side eq "above" && $value > $fref) || ($side eq "below" && $value < $fref)} {
-            lappend indices $index
-        }
-        incr index
-    }
-    if {$side eq "below"} {
-        set indices [lreverse $indices]
-    }
-
-    set l0 [expr {log10($fref)}]
-    set g0 $reference
-    foreach index $indices {
-        set l1 [expr {log10([lindex $f $index])}]
-        set g1 [lindex $gdb $index]
-        if {$g1 <= $target} {
-            return [expr {10.0 ** ($l0 + ($l1 - $l0) * ($g0 - $target) / ($g0 - $g1))}]
-        }
-        set l0 $l1
-        set g0 $g1
-    }
-    error "gain never falls $drop dB below its [format %.4g $reference] dB at $fref Hz $side it inside the data"
-}
-
-proc ::wimqfg::measure::corner_above {f gdb fref drop} {
-    Corner $f $gdb $fref $drop above
-}
-
-proc ::wimqfg::measure::corner_below {f gdb fref drop} {
-    Corner $f $gdb $fref $drop below
-}
 
 proc ::wimqfg::measure::phase_margin {f mag_db phase_deg} {
     Series $f $mag_db frequency magnitude
@@ -569,48 +414,12 @@ proc ::wimqfg::measure::phase_margin {f mag_db phase_deg} {
         set previous $value
     }
 
-    set logf [Log10 $f]
+    set logf [lmap value $f {expr {log10($value)}}]
     if {[catch {crossing $logf $mag_db 0.0 fall} crossing]} {
         error "loop gain never falls through 0 dB inside the data"
     }
-    set phase [Interpolate $logf $unwrapped $crossing]
+    set phase [::math::interpolate::interp-linear [concat {*}[lmap x $logf y $unwrapped {list $x $y}]] $crossing]
     dict create fc [expr {10.0 ** $crossing}] pm [expr {180.0 + $phase}]
-}
-
-# complex numbers as {re im}
-
-proc ::wimqfg::measure::ComplexAdd {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar + $br}] [expr {$ai + $bi}]
-}
-
-proc ::wimqfg::measure::ComplexSubtract {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar - $br}] [expr {$ai - $bi}]
-}
-
-proc ::wimqfg::measure::ComplexMultiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-
-proc ::wimqfg::measure::ComplexDivide {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set scale [expr {max(abs($br), abs($bi))}]
-    if {$scale == 0.0} {
-        error "division by zero"
-    }
-    # scaled first so that large or small parts do not overflow
-    set br [expr {$br / $scale}]
-    set bi [expr {$bi / $scale}]
-    set ar [expr {$ar / $scale}]
-    set ai [expr {$ai / $scale}]
-    set norm [expr {$br * $br + $bi * $bi}]
-    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
 }
 
 proc ::wimqfg::measure::ComplexSeries {values count what} {
@@ -637,75 +446,26 @@ proc ::wimqfg::measure::tian_loop {f vxa vya irb} {
     set db {}
     set deg {}
     foreach frequency $f vx $vxa vy $vya current $irb {
-        if {[catch {ComplexDivide $vx $vy} ratio]} {
+        if {[mod $vy] == 0.0} {
             error "V(y) of the voltage injection is zero at $frequency Hz"
         }
-        if {[catch {ComplexDivide [ComplexSubtract {1.0 0.0} $current] $current} ti]} {
+        if {[mod $current] == 0.0} {
             error "irb of the current injection is zero at $frequency Hz"
         }
-        set tv [ComplexSubtract {0.0 0.0} $ratio]
-        set numerator [ComplexSubtract [ComplexMultiply $tv $ti] {1.0 0.0}]
-        set denominator [ComplexAdd [ComplexAdd $tv $ti] {2.0 0.0}]
-        if {[catch {ComplexDivide $numerator $denominator} loop]} {
+        set tv [- [/ $vx $vy]]
+        set ti [/ [- {1.0 0.0} $current] $current]
+        set denominator [+ [+ $tv $ti] {2.0 0.0}]
+        if {[mod $denominator] == 0.0} {
             error "Tv + Ti is -2 at $frequency Hz, so the loop gain is undefined there"
         }
-        lassign $loop re im
-        set magnitude [expr {hypot($re, $im)}]
-        if {$magnitude == 0.0} {
+        set loop [/ [- [* $tv $ti] {1.0 0.0}] $denominator]
+        if {[mod $loop] == 0.0} {
             error "loop gain is zero at $frequency Hz"
         }
-        lappend db [expr {20.0 * log10($magnitude)}]
-        lappend deg [Degrees [expr {atan2($im, $re)}]]
+        lappend db [expr {20.0 * log10([mod $loop])}]
+        lappend deg [Degrees [arg $loop]]
     }
     list $db $deg
-}
-
-proc ::wimqfg::measure::integrate_rms {f density f1 f2} {
-    Series $f $density frequency density
-    Positive $f frequency
-    foreach frequency $f value $density {
-        if {$value < 0} {
-            error "density $value at $frequency Hz is negative"
-        }
-    }
-    Number $f1 "lower limit"
-    Number $f2 "upper limit"
-    if {$f1 >= $f2} {
-        error "lower limit $f1 is not below the upper limit $f2"
-    }
-    if {$f1 < [lindex $f 0] || $f2 > [lindex $f end]} {
-        error "$f1 to $f2 Hz is not inside the data ([lindex $f 0] to [lindex $f end] Hz)"
-    }
-
-    set power 0.0
-    foreach fa [lrange $f 0 end-1] fb [lrange $f 1 end] \
-            da [lrange $density 0 end-1] db [lrange $density 1 end] {
-        set low [expr {max($fa, $f1)}]
-        set high [expr {min($fb, $f2)}]
-        if {$low >= $high} {
-            continue
-        }
-        set sa [expr {$da * $da}]
-        set sb [expr {$db * $db}]
-
-        # a zero density has no logarithm, so that segment is taken linear in power
-        if {$sa == 0.0 || $sb == 0.0} {
-            set slope [expr {($sb - $sa) / double($fb - $fa)}]
-            set slow [expr {$sa + $slope * ($low - $fa)}]
-            set shigh [expr {$sa + $slope * ($high - $fa)}]
-            set power [expr {$power + 0.5 * ($slow + $shigh) * ($high - $low)}]
-            continue
-        }
-
-        set exponent [expr {log(double($sb) / $sa) / log(double($fb) / $fa) + 1.0}]
-        if {abs($exponent) < 1e-6} {
-            set power [expr {$power + $sa * $fa * log(double($high) / $low)}]
-        } else {
-            set power [expr {$power + $sa * $fa / $exponent
-                * ((double($high) / $fa) ** $exponent - (double($low) / $fa) ** $exponent)}]
-        }
-    }
-    expr {sqrt($power)}
 }
 
 # noise

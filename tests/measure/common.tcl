@@ -52,13 +52,6 @@ proc highpass_db {f corner} {
     expr {-10.0 * log10(1.0 + ($corner / $f) ** 2)}
 }
 
-# frequency where a one-pole loss reaches the loss at fref plus drop
-proc one_pole_corner {corner fref drop side} {
-    set ratio [expr {$side eq "above" ? $fref / $corner : $corner / $fref}]
-    set x [expr {sqrt(10.0 ** ($drop / 10.0) * (1.0 + $ratio ** 2) - 1.0)}]
-    expr {$side eq "above" ? $corner * $x : $corner / $x}
-}
-
 proc loop_db {f gain poles} {
     set db [expr {20.0 * log10($gain)}]
     foreach pole $poles {

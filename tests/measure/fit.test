@@ -163,4 +163,8 @@ test fit-2.8 {time that does not increase} -body {
     sine_fit {0 1 1} {0 1 2} 20.0 0 1
 } -returnCodes error -result {time does not increase at 1}
 
+test fit-2.9 {a frequency far below the window cannot be fitted} -body {
+    sine_fit $time [lmap t $time {signal $t}] 1e-3 $start $stop
+} -returnCodes error -match glob -result {a sine of 0.001 Hz cannot be told from an offset and a ramp in the window 0.003 to 0.053}
+
 cleanupTests

@@ -2,73 +2,9 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set relative 1e-3
 
-proc bandpass_db {f} {
-    expr {40.0 + [highpass_db $f 5.0] + [lowpass_db $f 1e3]}
-}
-
-proc bandpass_drop {fref drop f} {
-    expr {[bandpass_db $f] - [bandpass_db $fref] + $drop}
-}
-
 proc margin_values {margin} {
     list [dict get $margin fc] [dict get $margin pm]
 }
-
-set frequency [log_grid 1.0 1e6 20]
-set lowpass [lmap f $frequency {expr {40.0 + [lowpass_db $f 1e3]}}]
-set highpass_frequency [log_grid 1e-3 1e4 20]
-set highpass [lmap f $highpass_frequency {expr {40.0 + [highpass_db $f 0.5]}}]
-set bandpass [lmap f $frequency {bandpass_db $f}]
-
-# corners
-
-test corner-1.1 {one-pole low-pass, 3 dB below the gain at 20 Hz} -body {
-    corner_above $frequency $lowpass 20.0 3.0
-} -match near -result [one_pole_corner 1e3 20.0 3.0 above]
-
-test corner-1.2 {one-pole low-pass, 6 dB drop} -body {
-    corner_above $frequency $lowpass 20.0 6.0
-} -match near -result [one_pole_corner 1e3 20.0 6.0 above]
-
-test corner-1.3 {reference off the grid} -body {
-    corner_above $frequency $lowpass 37.0 3.0
-} -match near -result [one_pole_corner 1e3 37.0 3.0 above]
-
-test corner-1.4 {one-pole high-pass searched downward} -body {
-    corner_below $highpass_frequency $highpass 20.0 3.0
-} -match near -result [one_pole_corner 0.5 20.0 3.0 below]
-
-test corner-1.5 {band-pass gives its upper corner above} -body {
-    corner_above $frequency $bandpass 100.0 3.0
-} -match near -result [bisect {bandpass_drop 100.0 3.0} 100.0 1e6]
-
-test corner-1.6 {band-pass gives its lower corner below} -body {
-    corner_below $frequency $bandpass 100.0 3.0
-} -match near -result [bisect {bandpass_drop 100.0 3.0} 1.0 70.0]
-
-test corner-2.1 {low-pass record ends before the corner} -body {
-    corner_above [lrange $frequency 0 50] [lrange $lowpass 0 50] 20.0 3.0
-} -returnCodes error -match glob -result {gain never falls 3.0 dB below its 40 dB at 20.0 Hz above it inside the data}
-
-test corner-2.2 {flat low-pass has no corner below} -body {
-    corner_below $frequency $lowpass 20.0 3.0
-} -returnCodes error -match glob -result {gain never falls 3.0 dB * below it inside the data}
-
-test corner-2.3 {reference outside the data} -body {
-    corner_above $frequency $lowpass 0.5 3.0
-} -returnCodes error -match glob -result {* is outside the data*}
-
-test corner-2.4 {drop must be positive} -body {
-    corner_above $frequency $lowpass 20.0 -3.0
-} -returnCodes error -result {drop -3.0 is not positive}
-
-test corner-2.5 {zero frequency has no logarithm} -body {
-    corner_above {0 10 100} {40 40 30} 20.0 3.0
-} -returnCodes error -match glob -result {frequency holds 0*}
-
-test corner-2.6 {gain with fewer points than frequency} -body {
-    corner_below $frequency [lrange $lowpass 1 end] 20.0 3.0
-} -returnCodes error -match glob -result {frequency has 121 points and value has 120}
 
 # phase margin
 

@@ -82,36 +82,6 @@ test table-2.13 {data without a header line} -body {
     read_table [table_case no_header.dat]
 } -returnCodes error -match glob -result {*no_header.dat line 1: header holds a number*}
 
-# name and value pairs
-
-test pairs-1.1 {pairs keep file order, names in lower case} -body {
-    dict keys [read_pairs [table_case pairs.dat]]
-} -result {inoise_total_n.xdut.xcore.m1.nsg13_lv_pmos inoise_total inoise_total_n.xdut.xcore.m2.nsg13_lv_pmos}
-
-test pairs-1.2 {pair values} -body {
-    dict values [read_pairs [table_case pairs.dat]]
-} -match near -result {1.5e-6 2e-6 1e-6}
-
-test pairs-2.1 {missing file} -body {
-    read_pairs [table_case absent.dat]
-} -returnCodes error -match glob -result {*absent.dat: no such readable file}
-
-test pairs-2.2 {empty file} -body {
-    read_pairs [table_case empty.dat]
-} -returnCodes error -match glob -result {*empty.dat is empty}
-
-test pairs-2.3 {three fields on a line} -body {
-    read_pairs [table_case pairs_three.dat]
-} -returnCodes error -match glob -result {*pairs_three.dat line 1: 3 fields*}
-
-test pairs-2.4 {name listed twice} -body {
-    read_pairs [table_case pairs_twice.dat]
-} -returnCodes error -match glob -result {*pairs_twice.dat line 3: *m1.nsg13_lv_pmos is listed twice}
-
-test pairs-2.5 {a wrdata table is not a pair list} -body {
-    read_pairs [table_case good.dat]
-} -returnCodes error -match glob -result {*good.dat line 1: 4 fields*}
-
 # ngspice print lines
 
 test print-1.1 {names keep their spaces and file order, repeats included} -body {
