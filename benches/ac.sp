@@ -42,47 +42,63 @@ cln outn 0 2p
 set wr_singlescale
 set wr_vecnames
 
-op
-let op_vcm_v = v(xdut.vcm)
-let op_outcm_v = (v(outp) + v(outn)) / 2
-let op_ap_v = v(xdut.ap)
-let op_bp_v = v(xdut.bp)
-let op_gap_v = v(xdut.gap)
-let op_gbp_v = v(xdut.gbp)
-let op_o1p_v = v(xdut.o1p)
-let op_idd_ecg_ua = -i(vdd) * 1e6
-let op_cmfb_tail_vsd_v = v(vdd) - v(xdut.xcore.xcmfb.sc)
-print op_cmfb_tail_vsd_v
-print op_vcm_v op_outcm_v op_ap_v op_bp_v op_gap_v op_gbp_v op_o1p_v op_idd_ecg_ua
-* reltol 1e-2 can settle on a false operating point, so a state that fails this check writes no data
-let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)
-let sane = sane & (v(xdut.ap) gt 0.1) & (v(xdut.bp) gt 0.1) & (v(xdut.bp) lt v(vdd))
-if sane = 1
-  ac dec 40 0.01 1meg
-  let gdb = db(v(outp, outn)) - db(v(sp, cm))
-  wrdata ac_ecg.dat gdb
-else
-  echo "ECG operating point is not plausible, so ac_ecg.dat is not written"
-end
+foreach emg 0 1
+  if $emg = 0
+    set mode = ecg
+  else
+    set mode = emg
+    alterparam emg=1
+    reset
+  end
 
-alterparam emg=1
-reset
-op
-let op_emg_outcm_v = (v(outp) + v(outn)) / 2
-let op_emg_o1p_v = v(xdut.o1p)
-let op_emg_cmc_v = v(xdut.xcore.cmc)
-let op_idd_emg_ua = -i(vdd) * 1e6
-let op_emg_cmfb_tail_vsd_v = v(vdd) - v(xdut.xcore.xcmfb.sc)
-print op_emg_cmfb_tail_vsd_v
-print op_emg_outcm_v op_emg_o1p_v op_emg_cmc_v op_idd_emg_ua
-let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)
-let sane = sane & (v(xdut.ap) gt 0.1) & (v(xdut.bp) gt 0.1) & (v(xdut.bp) lt v(vdd))
-if sane = 1
+  op
+  let op_{$mode}_vcm_v = v(xdut.vcm)
+  let op_{$mode}_outcm_v = (v(outp) + v(outn)) / 2
+  let op_{$mode}_ap_v = v(xdut.ap)
+  let op_{$mode}_bp_v = v(xdut.bp)
+  let op_{$mode}_gap_v = v(xdut.gap)
+  let op_{$mode}_gbp_v = v(xdut.gbp)
+  let op_{$mode}_o1p_v = v(xdut.o1p)
+  let op_{$mode}_cmc_v = v(xdut.xcore.cmc)
+  let op_{$mode}_cmfb_tail_vsd_v = v(vdd) - v(xdut.xcore.xcmfb.sc)
+  let op_{$mode}_idd_ua = -i(vdd) * 1e6
+  print op_{$mode}_vcm_v op_{$mode}_outcm_v op_{$mode}_ap_v op_{$mode}_bp_v op_{$mode}_gap_v op_{$mode}_gbp_v
+  print op_{$mode}_o1p_v op_{$mode}_cmc_v op_{$mode}_cmfb_tail_vsd_v op_{$mode}_idd_ua
+
+  * reltol 1e-2 can settle on a false operating point, so a state that fails this check gives no figure
+  let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)
+  let sane = sane & (v(xdut.ap) gt 0.1) & (v(xdut.bp) gt 0.1) & (v(xdut.bp) lt v(vdd))
+  if sane = 0
+    echo "$mode operating point is not plausible, so no figure is measured"
+    continue
+  end
+
   ac dec 40 0.01 1meg
   let gdb = db(v(outp, outn)) - db(v(sp, cm))
-  wrdata ac_emg.dat gdb
-else
-  echo "EMG operating point is not plausible, so ac_emg.dat is not written"
+  wrdata ac_{$mode}.dat gdb
+  meas ac gain_{$mode}_db find gdb at=20
+
+  * corners 3 dB below the in-band maximum, which must not sit at an end of the sweep
+  * meas rounds its maximum, so the comparisons take vecmax
+  meas ac peak_{$mode}_db max gdb
+  meas ac fpeak_{$mode}_hz max_at gdb
+  let peak = vecmax(gdb)
+  let target = peak - 3
+  let last = length(gdb) - 1
+  if (gdb[0] ge peak) | (gdb[$&last] ge peak)
+    echo "$mode gain is highest at an end of the sweep, so no corner is measured"
+    continue
+  end
+  if gdb[0] lt target
+    meas ac flow_{$mode}_hz when gdb=$&target rise=1
+  else
+    echo "$mode gain at the lowest frequency is within 3 dB of the maximum, so no lower corner is measured"
+  end
+  if gdb[$&last] lt target
+    meas ac fhigh_{$mode}_hz when gdb=$&target fall=last
+  else
+    echo "$mode gain at the highest frequency is within 3 dB of the maximum, so no upper corner is measured"
+  end
 end
 .endc
 .end

@@ -47,7 +47,8 @@ run
 let vod = v(outp) - v(outn)
 let vin = v(sp) - v(sn)
 let ready = v(ready)
+let pd = v(pd)
 let vdd = v(vdd)
-wrdata ecg.dat vod vin ready vdd
+wrdata ecg.dat vod vin ready pd vdd
 .endc
 .end

@@ -112,39 +112,11 @@ test wakeup-2.8 {a failed run prints no figure} -body {
     dict get [run_post wakeup [post_case wakeup_short]] output
 } -result {}
 
-# closed-loop response
+# closed-loop response, measured in the deck
 
-proc bandpass_gain {low high f} {
-    expr {40.0 + [highpass_db $f $low] + [lowpass_db $f $high]}
-}
-
-proc bandpass_figures {low high} {
-    set reference [bandpass_gain $low $high 20.0]
-    set command [list apply {{low high target f} {
-        expr {[bandpass_gain $low $high $f] - $target}
-    }} $low $high [expr {$reference - 3.0}]]
-    set peak [expr {sqrt($low * $high)}]
-    list $reference [bisect $command [expr {max($peak, 20.0)}] 1e5] \
-        [bisect $command 0.01 [expr {min($peak, 20.0)}]]
-}
-
-test ac-1.1 {ECG and EMG band edges} -body {
-    pick [run_post ac [post_case ac]] {
-        gain_ecg_db fhigh_ecg_hz flow_ecg_hz gain_emg_db fhigh_emg_hz flow_emg_hz
-    }
-} -match near -result [concat [bandpass_figures 0.5 250.0] [bandpass_figures 2.0 2000.0]]
-
-test ac-2.1 {EMG record ends below its upper corner} -body {
-    failure [run_post ac [post_case ac_narrow]]
-} -match glob -result {1 {ac: ac_emg.dat: gain never falls 3 dB below * above it inside the data}}
-
-test ac-2.2 {no ac_emg.dat} -body {
-    failure [run_post ac [post_case ac_onefile]]
-} -match glob -result {1 {ac: *ac_emg.dat: no such readable file}}
-
-test ac-2.3 {a failed run prints no figure} -body {
-    dict get [run_post ac [post_case ac_narrow]] output
-} -result {}
+test ac-1.1 {a clean log passes and prints nothing} -body {
+    run_post ac [post_case ac]
+} -result {status 0 output {} errors {}}
 
 # stability
 
@@ -385,13 +357,23 @@ test ecg-1.6 {a 50 Hz term on the output within its leak} -body {
         [expr {$residual > 0.0 && $residual < 5.0 / sqrt(2.0)}]
 } -result {1 1 1}
 
+test ecg-1.7 {a READY glitch before PD release is not taken} -body {
+    pick [run_post ecg [post_case ecg_glitch]] {gain_db phase_deg}
+} -match near -result {40.0 -5.0}
+
+test ecg-1.8 {the glitch taken as READY would start the window with the output at the rail} -body {
+    set table [read_table [file join [post_case ecg_glitch] ecg.dat]]
+    set fit [sine_fit [column $table time] [column $table vod] 20.0 2.3e-3 52.3e-3]
+    expr {abs(20.0 * log10([dict get $fit amplitude] / 1e-3) - 40.0) > 0.5}
+} -result 1
+
 test ecg-2.1 {record ends inside the window} -body {
     failure [run_post ecg [post_case ecg_short]]
 } -match glob -result {1 {ecg: vin: record ends at 0.02994*, before the window does at 0.05348*}}
 
 test ecg-2.2 {fewer than 50 samples in the window} -body {
     failure [run_post ecg [post_case ecg_sparse]]
-} -match glob -result {1 {ecg: vin: 39 samples fall in the window *, fewer than 50}}
+} -match glob -result {1 {ecg: vin: 40 samples fall in the window *, fewer than 50}}
 
 test ecg-2.3 {flat input} -body {
     failure [run_post ecg [post_case ecg_flat]]
@@ -401,13 +383,25 @@ test ecg-2.4 {READY never rises} -body {
     failure [run_post ecg [post_case ecg_noready]]
 } -match glob -result {1 {ecg: READY: signal never rises*}}
 
+test ecg-2.9 {READY high only before PD release} -body {
+    failure [run_post ecg [post_case ecg_glitch_only]]
+} -match glob -result {1 {ecg: READY: signal never rises through 0.0 at or after 0.00099*}}
+
+test ecg-2.10 {PD never released} -body {
+    failure [run_post ecg [post_case ecg_nopd]]
+} -match glob -result {1 {ecg: PD release: signal never falls*}}
+
+test ecg-2.11 {pd column missing} -body {
+    failure [run_post ecg [post_case ecg_nopdcolumn]]
+} -match glob -result {1 {ecg: *ecg.dat has no column pd*}}
+
 test ecg-2.5 {vin column missing} -body {
     failure [run_post ecg [post_case ecg_nocolumn]]
 } -match glob -result {1 {ecg: *ecg.dat has no column vin*}}
 
 test ecg-2.6 {ragged row} -body {
     failure [run_post ecg [post_case ecg_garbled]]
-} -match glob -result {1 {ecg: *ecg.dat line 102: 4 values for 5 columns}}
+} -match glob -result {1 {ecg: *ecg.dat line 102: 5 values for 6 columns}}
 
 test ecg-2.7 {no ecg.dat} -body {
     failure [run_post ecg [post_case ac]]

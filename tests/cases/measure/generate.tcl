@@ -100,9 +100,6 @@ proc bandpass_rows {gain low high first last} {
 
 write_table [file join $here post ac ac_ecg.dat] {frequency gdb} [bandpass_rows 40.0 0.5 250.0 0.01 1e5]
 write_table [file join $here post ac ac_emg.dat] {frequency gdb} [bandpass_rows 40.0 2.0 2000.0 0.01 1e5]
-write_table [file join $here post ac_narrow ac_ecg.dat] {frequency gdb} [bandpass_rows 40.0 0.5 250.0 0.01 1e5]
-write_table [file join $here post ac_narrow ac_emg.dat] {frequency gdb} [bandpass_rows 40.0 2.0 2000.0 0.01 1e3]
-write_table [file join $here post ac_onefile ac_ecg.dat] {frequency gdb} [bandpass_rows 40.0 0.5 250.0 0.01 1e5]
 
 # probe data of loops with a known return ratio, the amplifier behind a non-ideal output impedance zo
 # driving a feedback network of input impedance zi (ohm and shunt corner frequency each)
@@ -252,8 +249,10 @@ proc ecg_rows {settings} {
     set output_offset 0.02
     set drift 0.5
     set mains 0.0
+    set release 1.0e-3
     set ready_at 1.5e-3
     set ready 1
+    set glitch 0
     set step 50e-6
     set stop 60e-3
     dict with settings {}
@@ -264,7 +263,13 @@ proc ecg_rows {settings} {
     set t 0.0
     for {set index 0} {$t <= $stop} {incr index} {
         set vdd [expr {0.9 * min(1.0, $t / 0.1e-3)}]
+        set pd [expr {$vdd * (1.0 - [ramp $t $release 10e-6])}]
         set level [expr {$ready && $t > $ready_at ? $vdd : 0.0}]
+
+        # READY high for 0.1 ms while PD still holds the channel down
+        if {$glitch && $t >= 0.3e-3 && $t <= 0.4e-3} {
+            set level $vdd
+        }
         set vin [expr {$input_offset + $amplitude * sin($omega * $t)}]
 
         # the output sits at the rail until READY
@@ -275,30 +280,35 @@ proc ecg_rows {settings} {
                 + $gain * $amplitude * sin($omega * $t + $shift * $pi / 180.0)
                 + $mains * sin(2.0 * $pi * 50.0 * $t + 0.7)}]
         }
-        lappend rows [list $t $vod $vin $level $vdd]
+        lappend rows [list $t $vod $vin $level $pd $vdd]
         set t [expr {$t + $step * (0.4 + 1.2 * (0.5 + 0.5 * sin(0.37 * $index)))}]
     }
     return $rows
 }
 
-set ecg_names {time vod vin ready vdd}
+set ecg_names {time vod vin ready pd vdd}
 set ecg_cases {
     ecg {}
     ecg_mains {mains 5e-3}
     ecg_double {gain 200.0}
     ecg_inverted {gain -100.0}
     ecg_short {stop 30e-3}
-    ecg_sparse {step 1.2e-3}
+    ecg_sparse {step 1.2e-3 release 5e-3 ready_at 6e-3}
     ecg_flat {amplitude 0.0}
     ecg_noready {ready 0}
+    ecg_glitch {glitch 1 ready_at 4e-3}
+    ecg_glitch_only {glitch 1 ready 0}
+    ecg_nopd {release 100e-3}
 }
 dict for {name settings} $ecg_cases {
     write_table [file join $here post $name ecg.dat] $ecg_names [ecg_rows $settings]
 }
 
 set rows [ecg_rows {}]
-write_table [file join $here post ecg_nocolumn ecg.dat] {time vod ready vdd} \
+write_table [file join $here post ecg_nocolumn ecg.dat] {time vod ready pd vdd} \
     [lmap row $rows {lreplace $row 2 2}]
+write_table [file join $here post ecg_nopdcolumn ecg.dat] {time vod vin ready vdd} \
+    [lmap row $rows {lreplace $row 4 4}]
 lset rows 100 [lrange [lindex $rows 100] 0 end-1]
 write_table [file join $here post ecg_garbled ecg.dat] $ecg_names $rows
 

@@ -1,0 +1,50 @@
+* stand-in for the channel with a known response: an ideal band-pass in each mode, blended by MODE_BIAS
+* parameters: gain, low and high corner of each mode, and the output common-mode error
+
+.subckt fakecmfb VDD VSS
+rs1 VDD sc 1meg
+rs2 sc VSS 1meg
+.ends fakecmfb
+
+.subckt fakecore VDD VSS
+rc1 VDD cmc 3meg
+rc2 cmc VSS 1meg
+xcmfb VDD VSS fakecmfb
+.ends fakecore
+
+.subckt chan VDD VSS INP INN IREF MODE_BIAS BIAS_EN FSG FS FSB OUTP OUTN RETP RETN
+* levels that the benches check
+rv1 VDD vcm 1meg
+rv2 vcm VSS 1meg
+eap ap VSS vcm VSS 1
+ean an VSS vcm VSS 1
+ebp bp VSS vcm VSS 1
+ebn bn VSS vcm VSS 1
+egap gap VSS VDD VSS 0.2
+egbp gbp VSS VDD VSS 0.2
+eo1p o1p VSS VDD VSS 0.25
+xcore VDD VSS fakecore
+riref IREF VSS 1meg
+
+* ECG band
+ein d VSS INP INN 1
+ce d he 1u
+re he VSS {1 / (6.283185307179586 * fl_ecg * 1u)}
+ee le0 VSS he VSS {gain_ecg}
+rle le0 le 1k
+cle le VSS {1 / (6.283185307179586 * fh_ecg * 1k)}
+
+* EMG band
+cm d hm 1u
+rm hm VSS {1 / (6.283185307179586 * fl_emg * 1u)}
+em lm0 VSS hm VSS {gain_emg}
+rlm lm0 lm 1k
+clm lm VSS {1 / (6.283185307179586 * fh_emg * 1k)}
+
+* outputs about VCM plus a common-mode error
+bod od VSS v = v(le) * (1 - v(MODE_BIAS) / v(VDD)) + v(lm) * v(MODE_BIAS) / v(VDD)
+eocm ocm vcm cm_error 0 1
+vcme cm_error 0 {outcm_error}
+eop OUTP ocm od VSS 0.5
+eon OUTN ocm od VSS -0.5
+.ends chan

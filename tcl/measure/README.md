@@ -14,24 +14,19 @@ namespace import ::wimqfg::measure::*
 
 ## Procedures
 
-Every list argument must hold plain decimal numbers (`nan`, `inf` and hex are refused), the scale must increase strictly, and x and y must have the same length of at least two points. Interpolation is linear in time, and linear in log10 of the frequency for the frequency-domain procedures.
+Every list argument must hold plain decimal numbers (`nan`, `inf` and hex are refused), the scale must increase strictly, and x and y must have the same length of at least two points. Interpolation is linear in time, and linear in log10 of the frequency in `phase_margin`. The least-squares solution, the interpolation and the complex arithmetic are tcllib's (`math::linearalgebra`, `math::interpolate`, `math::complexnumbers`).
 
 | procedure | returns | fails when |
 | --- | --- | --- |
 | `read_table path ?required?` | dict of lower-case column name to list of numbers | the file is missing or empty, holds fewer than two data rows, has a number or a repeated name in its header, a non-numeric or ragged row, a scale that does not increase, or lacks a column named in `required` |
 | `column table name` | one column, matched case-insensitively | the column is absent |
-| `read_pairs path` | dict of lower-case name to number, in file order | the file is missing or empty, a line does not hold exactly a name and a number, or a name is listed twice |
 | `read_print path` | flat list of lower-case name and number, in file order, repeated names kept | the file is missing or empty, or a line is not `name = number` |
 | `require_dc_op path` | nothing | the log is missing or empty, or a line holds `Transient op started`, `Transient op failed` or `DC solution failed` (the message names the line) |
 | `crossing x y level direction ?after?` | first x at or after `after` where y passes `level` going `rise` or `fall` | there is no such crossing |
 | `settle_time t y ref tol ?after? ?hold?` | time of the last exit into the band \|y - ref\| <= tol, or `after` when the signal is inside the band throughout | the last sample is outside the band, or the record ends less than `hold` after the returned time |
-| `interpolate_log f y at` | y at frequency `at` | `at` is outside the data |
-| `corner_above f gdb fref drop` | first frequency above `fref` where the gain is `drop` dB below its value at `fref` | the gain does not fall that far inside the data |
-| `corner_below f gdb fref drop` | the same, searching downward from `fref` | the gain does not fall that far inside the data |
 | `phase_margin f mag_db phase_deg` | dict with `fc` (first fall of the loop gain through 0 dB) and `pm` (180 plus the unwrapped phase there) | there is no falling 0 dB crossing, or the phase at the lowest frequency lies outside -180 to 180 degrees |
 | `tian_loop f vxa vya irb` | list of two lists, the loop gain in dB and its phase in degrees (above -180 and up to 180) | a probe list differs in length from `f` or holds other than `{re im}` pairs, V(y) or irb is zero, Tv + Ti is -2, or the loop gain is zero |
-| `sine_fit t y f t1 t2` | dict with `amplitude`, `phase` (degrees), `offset`, `slope` (per second) and `residual` (rms) | `f` is not positive, `t1` is not below `t2`, the window reaches outside the record, or fewer than 50 samples fall in it |
-| `integrate_rms f density f1 f2` | square root of the integral of density squared from `f1` to `f2` | `f1` to `f2` is not inside the data, `f1` is not below `f2`, or a density is negative |
+| `sine_fit t y f t1 t2` | dict with `amplitude`, `phase` (degrees), `offset`, `slope` (per second) and `residual` (rms) | `f` is not positive, `t1` is not below `t2`, the window reaches outside the record, fewer than 50 samples fall in it, or the window is so short against the period that the sine cannot be told from the offset and the ramp |
 | `noise_devices pairs ?prefix?` | dict of device instance to its total, from the names `<prefix>_<device>` (`inoise_total` by default) | a device total is negative or not a number |
 | `worst values ?mode?` | dict with `value` and `index` of the minimum (`min`, the default) or maximum (`max`), the first one on a tie | the list is empty or holds a non-number |
 | `signoff_dir` | the folder named by `SIGNOFF_DIR` | the variable is unset or names no folder |
@@ -48,23 +43,21 @@ Every list argument must hold plain decimal numbers (`nan`, `inf` and hex are re
 
 `noise_devices` takes the names that end in a device instance, `<letter>.<path>.<element>` with the element `nsg13_lv_nmos`, `nsg13_lv_pmos`, `nr1` (rhigh) or a diode `d<name>`. A name that extends a listed device by `_` and a generator name is a component of it and is dropped. This also holds for diode generators such as `douter_id`, which read like diode names. ngspice can print a name twice, and the larger value is kept.
 
-`integrate_rms` interpolates each segment as a power law in the power density, which is exact for white, 1/f and 1/f² noise. A segment with a zero density at one end is integrated linearly in power instead, because a power law cannot reach zero.
-
 ## Post scripts
 
 | script | reads | prints |
 | --- | --- | --- |
 | wakeup.tcl | `wakeup.dat` (`time pd ready vod vodref vocm vdd`) | `t_wake_ms`, `t_ready_ms`, `t_diff_ms`, `t_cm_ms` |
-| ac.tcl | `ac_ecg.dat`, `ac_emg.dat` (`frequency gdb`) | `gain_<mode>_db` at 20 Hz, `fhigh_<mode>_hz`, `flow_<mode>_hz` |
+| ac.tcl | | nothing |
 | stability.tcl | every `loop_<name>.dat` (`frequency vxa_re vxa_im vya_re vya_im irb_re irb_im`), at least `ecg`, `emg`, `cmfb_ecg` and `cmfb_emg` | `pm_<name>_deg`, `fc_<name>_hz` |
 | noise.tcl | `noise_shares.txt` (`print all` of the `noise2` plot) | `vin_rms_uv`, twenty `share <device> <uV> <percent>` lines, `share_<group>_uv`, `vin_share_sum_uv` |
-| ecg.tcl | `ecg.dat` (`time vod vin ready vdd`) | `gain_db`, `phase_deg`, `fit_residual_mv` |
+| ecg.tcl | `ecg.dat` (`time vod vin ready pd vdd`) | `gain_db`, `phase_deg`, `fit_residual_mv` |
 
 Every script also reads `run.log`.
 
 The wake-up time is measured from t0, the first fall of PD through vdd/2 once the supply has reached 90% of its highest value. READY must then rise through vdd/2, the differential output must settle within 10 mV of `vodref`, and the output common mode within 20 mV of vdd/2 taken sample by sample. `t_wake_ms` is the latest of the three. Both outputs must stay inside their bands for 0.5 ms before the record ends, so the deck must run at least that long past the slowest exit.
 
-The upper and lower corners are taken 3 dB below the gain at 20 Hz.
+The ac deck measures its own figures with `meas` and writes `ac_<mode>.dat` (`frequency gdb`) only for the datasheet, so ac.tcl checks the log alone. `gain_<mode>_db` is the gain at 20 Hz. The lower and upper corners (`flow_<mode>_hz`, `fhigh_<mode>_hz`) are the first rise and the last fall of the gain through 3 dB below its maximum over the sweep, which is printed as `peak_<mode>_db` at `fpeak_<mode>_hz`. A mode whose maximum lies at either end of the sweep gets no corner, and a corner whose end of the sweep lies within 3 dB of the maximum is not printed, so its row fails for want of a figure.
 
 The stability deck breaks each loop at the amplifier outputs and runs the two injections of `tian_loop`. For the differential and common-mode loops it combines both outputs before writing, so every column holds one complex quantity. A stability run with a loop that cannot be measured still prints the others, then fails.
 
@@ -83,10 +76,12 @@ The groups are a table at the top of noise.tcl. A device falls in the first grou
 
 The input pairs are tied to the FDDA because the bias block also holds `xm1*` and `xm2*` mirrors.
 
-The ECG gain is measured over exactly one period of the 20 Hz input, starting 2 ms (`delay` in ecg.tcl) after READY first rises through vdd/2. vod and vin are each fitted with `sine_fit`, `gain_db` is the ratio of their amplitudes and `phase_deg` the phase of vod relative to vin. An inverted output therefore shows the right gain and a phase near 180 degrees. `fit_residual_mv` is the residual of the vod fit and holds whatever of the output is not 20 Hz, mains pickup included. Mains on the output leaks into the gain as described under `sine_fit`, by up to 0.17 dB for 5 mV on a 100 mV output. Besides the failures of `sine_fit`, the run fails when the input has no 20 Hz amplitude above round-off.
+The ECG gain is measured over exactly one period of the 20 Hz input, starting 2 ms (`delay` in ecg.tcl) after READY rises through vdd/2. READY counts only after PD has fallen through vdd/2 on a supply at 90% of its highest value, as in the wake-up measurement, so a READY glitch while PD still holds the channel down is passed over. vod and vin are each fitted with `sine_fit`, `gain_db` is the ratio of their amplitudes and `phase_deg` the phase of vod relative to vin. An inverted output therefore shows the right gain and a phase near 180 degrees. `fit_residual_mv` is the residual of the vod fit and holds whatever of the output is not 20 Hz, mains pickup included. Mains on the output leaks into the gain as described under `sine_fit`, by up to 0.17 dB for 5 mV on a 100 mV output. Besides the failures of `sine_fit`, the run fails when the input has no 20 Hz amplitude above round-off.
 
 ## Tests
 
 `make test-measure` runs tests/measure/all.tcl, which runs every tcltest file in that folder and prints a closing `N passed, N failed, N skipped` line. The post script tests read the cases under tests/cases/measure/post/, which are written by tests/cases/measure/generate.tcl. The cases under tests/cases/measure/table/ are written by hand. The logs among them use ngspice's own messages, and run_transient_failed.log is the log of an ngspice run whose operating point failed. After a change to the generator the cases must be written again with `make measure-cases` and committed with it. The generator clears tests/cases/measure/post/ first.
 
 The loop tests and the stability cases build their probe data from closed-form models in tests/measure/probe.tcl, which has its own complex arithmetic so that the cases do not depend on the package. The models are an amplifier behind a frequency-dependent output impedance driving the input impedance of its feedback network, the same amplifier with a reverse capacitance from its output to its input, and a general non-reciprocal two-port.
+
+The figures that a deck measures itself are tested by running the deck. tests/measure/deck.tcl writes a copy of the bench deck with the project's cells replaced by a stand-in from tests/cases/measure/decks/ and its parameters ahead of the deck, runs ngspice on it and reads the `name = number` lines as signoff does. The stand-ins are ideal sources, resistors and capacitors with a response known in closed form, and they keep the internal nodes that the decks check on the operating point. These tests need ngspice on the path.
