@@ -1,4 +1,4 @@
-wimqfg cmrr: differential gain over common-mode-to-differential gain at 50 Hz, common mode through both electrode models
+wimqfg cmrr: differential gain over common-mode-to-differential gain at 50 Hz, common mode through both electrode models, and the output common mode
 .include ../ip/core.spice
 .include ../ip/chan.spice
 
@@ -46,6 +46,9 @@ print op_outp_v op_outn_v
 let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)
 let sane = sane & (v(xdut.ap) gt 0.1) & (v(xdut.bp) gt 0.1) & (v(xdut.bp) lt v(vdd))
 if sane = 1
+  let outcm_error_mv = abs((v(outp) + v(outn)) / 2 - v(vdd) / 2) * 1e3
+  print outcm_error_mv
+
   ac lin 1 50 50
   let adm = mag(v(outp, outn)) / mag(v(sp, cm))
 
@@ -59,7 +62,7 @@ if sane = 1
   let acm50_db = db(acm)
   print adm50_db acm50_db cmrr50_db
 else
-  echo "operating point is not plausible, so no CMRR is measured"
+  echo "operating point is not plausible, so no figure is measured"
 end
 .endc
 .end

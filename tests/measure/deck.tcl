@@ -57,7 +57,7 @@ proc deck_pick {run names} {
 
 # lines that report a failure or a figure left out
 proc deck_errors {run} {
-    lsearch -all -inline -regexp [split [dict get $run output] \n] {(?i)error|failed|no (figure|corner|lower|upper)}
+    lsearch -all -inline -regexp [split [dict get $run output] \n] {(?i)\merror\M|\mfailed\M|\mno (figure|corner|lower|upper)\M}
 }
 
 proc deck_cleanup {} {

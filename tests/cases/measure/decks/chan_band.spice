@@ -1,5 +1,5 @@
 * stand-in for the channel with a known response: an ideal band-pass in each mode, blended by MODE_BIAS
-* parameters: gain, low and high corner of each mode, and the output common-mode error
+* parameters: gain, low and high corner of each mode, the output common-mode error and the input capacitances
 
 .subckt fakecmfb VDD VSS
 rs1 VDD sc 1meg
@@ -25,6 +25,10 @@ egbp gbp VSS VDD VSS 0.2
 eo1p o1p VSS VDD VSS 0.25
 xcore VDD VSS fakecore
 riref IREF VSS 1meg
+
+* input capacitances, whose mismatch turns common mode behind the electrodes into differential
+cinp INP VSS {cin_p}
+cinn INN VSS {cin_n}
 
 * ECG band
 ein d VSS INP INN 1
