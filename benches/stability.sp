@@ -116,7 +116,7 @@ foreach index 1 2 3 4 5 6 7 8
   * with fast-settle held the nodes are low-impedance and reltol 1e-2 can settle on a false solution;
   * without it only reltol 1e-2 converges at 0 C, and every state must pass the check on its operating point
   if $index > 4
-    option reltol=1e-3 gmin=1e-13
+    option reltol=1e-3 gmin=1e-14
   else
     option reltol=1e-2 gmin=1e-14
   end
