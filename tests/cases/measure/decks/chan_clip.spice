@@ -1,0 +1,32 @@
+* stand-in for the channel that clips its input at a known level and has no band limit
+* parameters: gain, clipping level (clip) referred to the input and the output common-mode error
+
+.subckt fakecmfb VDD VSS
+rs1 VDD sc 1meg
+rs2 sc VSS 1meg
+.ends fakecmfb
+
+.subckt fakecore VDD VSS
+rc1 VDD cmc 3meg
+rc2 cmc VSS 1meg
+xcmfb VDD VSS fakecmfb
+.ends fakecore
+
+.subckt chan VDD VSS INP INN IREF MODE_BIAS BIAS_EN FSG FS FSB OUTP OUTN RETP RETN
+* levels that the benches check
+rv1 VDD vcm 1meg
+rv2 vcm VSS 1meg
+eap ap VSS vcm VSS 1
+ebp bp VSS vcm VSS 1
+egap gap VSS VDD VSS 0.2
+egbp gbp VSS VDD VSS 0.2
+eo1p o1p VSS VDD VSS 0.25
+xcore VDD VSS fakecore
+riref IREF VSS 1meg
+
+bod od VSS v = {gain} * max(min(v(INP, INN), {clip}), {-clip})
+eocm ocm vcm cm_error 0 1
+vcme cm_error 0 {outcm_error}
+eop OUTP ocm od VSS 0.5
+eon OUTN ocm od VSS -0.5
+.ends chan

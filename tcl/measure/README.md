@@ -59,6 +59,10 @@ The wake-up time is measured from t0, the first fall of PD through vdd/2 once th
 
 The ac deck measures its own figures with `meas` and writes `ac_<mode>.dat` (`frequency gdb`) only for the datasheet, so ac.tcl checks the log alone. `gain_<mode>_db` is the gain at 20 Hz. The lower and upper corners (`flow_<mode>_hz`, `fhigh_<mode>_hz`) are the first rise and the last fall of the gain through 3 dB below its maximum over the sweep, which is printed as `peak_<mode>_db` at `fpeak_<mode>_hz`. A mode whose maximum lies at either end of the sweep gets no corner, and a corner whose end of the sweep lies within 3 dB of the maximum is not printed, so its row fails for want of a figure.
 
+The cmrr deck prints `outcm_error_mv`, the distance of the output common mode from VDD/2 in its operating point, beside `cmrr50_db`. Both are measured only from a plausible operating point.
+
+The swing deck finds the largest 20 Hz differential input whose gain is less than 1 dB below the gain at 0.5 mV peak, and prints it as `vin_peak_mv`. Each run is a transient of two periods from the operating point, and the gain of the fundamental is taken over the second period from the Fourier integrals of the differential output and input (`meas ... integ`). After the reference run and a run at 20 mV, which must compress by 1 dB or more, nine bisection steps leave the figure at most 0.04 mV below the 1 dB point. `search_vin_mv` and `search_gain_db` list every run.
+
 The stability deck breaks each loop at the amplifier outputs and runs the two injections of `tian_loop`. For the differential and common-mode loops it combines both outputs before writing, so every column holds one complex quantity. A stability run with a loop that cannot be measured still prints the others, then fails.
 
 The noise deck runs `.noise` with a points-per-summary value of 1, without which ngspice lists only the two totals in the `noise2` plot and no device. Only the `inoise_` lines are used. The devices are ranked and summed by their totals alone, because the components of OSDI devices are not reliable (an `_idid` component can exceed its device's total). The percentage on a share line is the share of the total power. The run fails when the file has no `inoise_total`, lists no device total, or the device totals carry more than 1% above the total power. They may fall short of it, because correlated terms are not listed. `vin_share_sum_uv` is the root sum of squares of the device totals, and so of the groups.
