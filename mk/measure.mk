@@ -1,9 +1,18 @@
 MEASURE_ROOT := $(patsubst %/mk/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 TCLSH ?= tclsh
 
-.PHONY: test-measure measure-cases
+CROSSINGS_CONFIG  ?= signoff/crossings/crossings.toml
+CROSSINGS_CORNERS ?= all
+CROSSINGS_BENCHES ?= ac wakeup
+
+.PHONY: test-measure measure-cases crossings
 test-measure:
 	$(TCLSH) $(MEASURE_ROOT)/tests/measure/all.tcl
 
 measure-cases:
 	$(TCLSH) $(MEASURE_ROOT)/tests/cases/measure/generate.tcl
+
+# outside CI: the shortest bench of every block once at each crossing, ac for the channel and wakeup for the sequencer
+crossings: seq
+	$(TCLSH) $(MEASURE_ROOT)/tcl/crossings/crossings.tcl $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst \
+	  '$(CROSSINGS_CORNERS)' $(CROSSINGS_BENCHES)
