@@ -1,7 +1,70 @@
 Simulator settings for femtoampere nodes and standard cells on transistors
 ==========================================================================
 
-The A and B nodes and the quasi-floating gates carry femtoamperes to picoamperes. At the kit's usual reltol of 1e-4 the DC operating point of the channel did not converge, and ngspice fell back to a short pseudo-transient that left those nodes unsettled while reporting success. The AC benches therefore run the operating point with `reltol=1e-2 gmin=1e-14 itl1=1000`, the only setting that converged at 0 C. That tolerance once settled on a false solution (VCM at -0.99 V with fast-settle held in EMG mode), so every AC bench checks its operating point (VCM within 30 mV of VDD/2, output common mode within 50 mV of VCM, A and B above 0.1 V) and writes no data from one that fails. The stability bench runs its fast-settle states with `reltol=1e-3 gmin=1e-13`, and the CMRR bench runs at reltol 1e-3 because a looser tolerance leaves the two halves a few millivolts apart. Every post script fails when the log shows the pseudo-transient fallback. The gmin of 1e-13 to 1e-14 still adds about 0.1 pA to each A and B node at 0.45 V, which matters at 0 C and 27 C, where the real currents are of that order.
+The A and B nodes and the quasi-floating gates carry femtoamperes to picoamperes. At the kit's usual reltol of 1e-4 the DC operating point of the channel did not converge, and ngspice fell back to a short pseudo-transient that left those nodes unsettled while reporting success. The AC benches therefore run the operating point with `reltol=1e-2 itl1=1000` and gmin = 1e-14 (1e-15 in the ac and swing benches, see below), the only tolerance that converged at 0 C. That tolerance once settled on a false solution (VCM at -0.99 V with fast-settle held in EMG mode), so every AC bench checks its operating point (VCM within 30 mV of VDD/2, output common mode within 50 mV of VCM, A and B above 0.1 V) and gives no figure from one that fails. The stability bench runs its fast-settle states with `reltol=1e-3 gmin=1e-14`, and the CMRR bench runs at reltol 1e-3 because a looser tolerance leaves the two halves a few millivolts apart. Every post script fails when the log shows the pseudo-transient fallback. A gmin of 1e-14 still adds about 0.1 pA to each A and B node at 0.45 V, which matters at 0 C and 27 C, where the real currents are of that order.
+
+Each AC bench was run at tt with gmin = 1e-14 and once more with gmin = 1e-15, from temporary copies of the decks (revision 4c9fd84 with the stability bench's fast-settle states already at 1e-14, `signoff sim` at tt, the cmrr bench also with its 20 mismatch samples). A figure was taken as insensitive when it moved by less than 0.05 dB (gains), 1 % (frequencies and noise), 0.5 degree (margins), 0.5 dB (CMRR) or 0.5 mV (output common mode). Every figure met that except the lower corners of the ac bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14
+
+   * - figure at tt
+     - gmin 1e-14
+     - gmin 1e-15
+   * - ac gain_ecg_db, gain_emg_db
+     - 39.942, 39.951
+     - 39.935, 39.940
+   * - ac flow_ecg_hz, flow_emg_hz
+     - 1.664, 2.316
+     - 1.769, 2.472
+   * - ac fhigh_ecg_hz, fhigh_emg_hz
+     - 1421.0, 3027.5
+     - 1421.1, 3027.2
+   * - noise vin_rms_uv
+     - 103.32
+     - 103.71
+   * - cmrr cmrr50_db, worst of 20 samples
+     - 52.70
+     - 52.78
+   * - cmrr outcm_error_mv, worst of 20 samples
+     - 25.72
+     - 25.74
+   * - stability pm_ecg_deg, pm_emg_deg
+     - 90.83, 91.17
+     - 90.82, 91.16
+   * - stability pm_cmfb_ecg_deg, pm_cmfb_emg_deg
+     - 66.45, 77.55
+     - 66.45, 77.55
+   * - stability fs_* margins
+     - 54.96 to 77.19
+     - unchanged
+
+The nominal cmrr run, which has no mismatch, went from 95.1 to 92.0 dB. Its common-mode gain is only the numerical imbalance of two identical halves, so that figure means nothing, and the row is judged on the mismatch samples.
+
+The lower corners moved by 6 to 7 % at tt, and at slow by 45 % (0.240 to 0.349 Hz in ECG mode), because gmin across the devices on the B nodes is comparable with the conductance of their pseudo-resistors. The ac bench therefore runs at gmin = 1e-15. A further decade (1e-16, revision 86e61ec) moves the lower corners by 1.3 % at tt and by 6 % at slow, and every other ac figure by less than 0.02 dB or 0.4 %. At fast the ECG operating point at 1e-16 converged directly to an implausible point, which the deck's check refused, so the bench stays at 1e-15 and the lower corner at slow reads about 6 % low. The swing bench uses the same setting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14
+
+   * - ac figure
+     - gmin 1e-15
+     - gmin 1e-16
+   * - flow_ecg_hz, flow_emg_hz at tt
+     - 1.769, 2.472
+     - 1.792, 2.463
+   * - flow_ecg_hz, flow_emg_hz at slow
+     - 0.349, 0.375
+     - 0.371, 0.402
+   * - fhigh_ecg_hz, fhigh_emg_hz at slow
+     - 1186.7, 2427.9
+     - 1186.9, 2432.6
+   * - flow_ecg_hz, flow_emg_hz at fast
+     - 42.82, 35.85
+     - no ECG figure, 35.85
+
+Two traps of the control language affect these benches. `meas ... max` returns the maximum rounded to about six digits, so the ac deck compares the samples with `vecmax` instead. A `reset` reloads the deck's `.option` line, so an `option` command given before it is lost.
 
 Two traps stopped the whole-circuit transients with "timestep too small". A bench clock whose period and edges are not exact in binary put a breakpoint a hair from another at one particular edge; the clocks now use 1/32768 s with edges of 2^-26 s. The standard cells on transistors need `reltol=1e-4 chgtol=1e-16 trtol=1` and a 1 us step limit, and then cost about 0.25 s of simulation per microsecond while the clock runs, so the wakeup and ecg benches stop their clocks 28 periods in. The reference instance of the wakeup bench needs starting guesses (.nodeset) for its femtoampere nodes to reach its operating point at 0 C.
 
