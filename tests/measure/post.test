@@ -112,10 +112,10 @@ test wakeup-2.8 {a failed run prints no figure} -body {
     dict get [run_post wakeup [post_case wakeup_short]] output
 } -result {}
 
-# closed-loop response, measured in the deck
+# benches that measure in the deck and only have their log checked
 
-test ac-1.1 {a clean log passes and prints nothing} -body {
-    run_post ac [post_case ac]
+test op-1.1 {a clean log passes and prints nothing} -body {
+    run_post op [post_case ac]
 } -result {status 0 output {} errors {}}
 
 # stability
@@ -413,7 +413,7 @@ test ecg-2.8 {a failed run prints no figure} -body {
 
 # signoff folder
 
-foreach bench {wakeup ac stability noise ecg} {
+foreach bench {wakeup op stability noise ecg} {
     test folder-1.$bench "$bench without SIGNOFF_DIR" -body {
         failure [run_post $bench {}]
     } -result [list 1 "$bench: SIGNOFF_DIR is not set"]

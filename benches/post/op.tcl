@@ -4,6 +4,6 @@ package require wimqfg::measure
 namespace import ::wimqfg::measure::*
 
 if {[catch {require_dc_op [file join [signoff_dir] run.log]} message]} {
-    puts stderr "ac: $message"
+    puts stderr "op: $message"
     exit 1
 }

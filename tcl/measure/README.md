@@ -1,6 +1,6 @@
 # wimqfg::measure
 
-The package turns the data files of the wimqfg testbenches into signoff figures. Every ngspice deck writes its vectors with `wrdata` after `set wr_singlescale` and `set wr_vecnames`, and the post script of that bench (benches/post/) reads them from `$SIGNOFF_DIR` and prints one `name = number` line per figure. The noise deck writes its integrated noise with `print all` instead. A figure that cannot be computed raises a Tcl error, and the post script then exits with status 1 and prints the message on stderr.
+The package turns the data files of the wimqfg testbenches into signoff figures. A figure that the deck's own `meas` or control-block arithmetic can measure is printed by the deck (ac, cmrr and swing benches). The other decks write their vectors with `wrdata` after `set wr_singlescale` and `set wr_vecnames`, and the post script of that bench (benches/post/) reads them from `$SIGNOFF_DIR` and prints one `name = number` line per figure. The noise deck writes its integrated noise with `print all` instead. A figure that cannot be computed raises a Tcl error, and the post script then exits with status 1 and prints the message on stderr.
 
 Every post script first reads the deck's own log, `$SIGNOFF_DIR/run.log`, and fails when the DC operating point did not converge. ngspice then falls back to a pseudo-transient that leaves high-impedance nodes unsettled, and still reports success.
 
@@ -48,7 +48,7 @@ Every list argument must hold plain decimal numbers (`nan`, `inf` and hex are re
 | script | reads | prints |
 | --- | --- | --- |
 | wakeup.tcl | `wakeup.dat` (`time pd ready vod vodref vocm vdd`) | `t_wake_ms`, `t_ready_ms`, `t_diff_ms`, `t_cm_ms` |
-| ac.tcl | | nothing |
+| op.tcl | nothing but `run.log` | nothing, for the benches that print their own figures |
 | stability.tcl | every `loop_<name>.dat` (`frequency vxa_re vxa_im vya_re vya_im irb_re irb_im`), at least `ecg`, `emg`, `cmfb_ecg` and `cmfb_emg` | `pm_<name>_deg`, `fc_<name>_hz` |
 | noise.tcl | `noise_shares.txt` (`print all` of the `noise2` plot) | `vin_rms_uv`, twenty `share <device> <uV> <percent>` lines, `share_<group>_uv`, `vin_share_sum_uv` |
 | ecg.tcl | `ecg.dat` (`time vod vin ready pd vdd`) | `gain_db`, `phase_deg`, `fit_residual_mv` |
@@ -57,7 +57,7 @@ Every script also reads `run.log`.
 
 The wake-up time is measured from t0, the first fall of PD through vdd/2 once the supply has reached 90% of its highest value. READY must then rise through vdd/2, the differential output must settle within 10 mV of `vodref`, and the output common mode within 20 mV of vdd/2 taken sample by sample. `t_wake_ms` is the latest of the three. Both outputs must stay inside their bands for 0.5 ms before the record ends, so the deck must run at least that long past the slowest exit.
 
-The ac deck measures its own figures with `meas` and writes `ac_<mode>.dat` (`frequency gdb`) only for the datasheet, so ac.tcl checks the log alone. `gain_<mode>_db` is the gain at 20 Hz. The lower and upper corners (`flow_<mode>_hz`, `fhigh_<mode>_hz`) are the first rise and the last fall of the gain through 3 dB below its maximum over the sweep, which is printed as `peak_<mode>_db` at `fpeak_<mode>_hz`. A mode whose maximum lies at either end of the sweep gets no corner, and a corner whose end of the sweep lies within 3 dB of the maximum is not printed, so its row fails for want of a figure.
+The ac deck measures its own figures with `meas` and writes `ac_<mode>.dat` (`frequency gdb`) only for the datasheet. `gain_<mode>_db` is the gain at 20 Hz. The lower and upper corners (`flow_<mode>_hz`, `fhigh_<mode>_hz`) are the first rise and the last fall of the gain through 3 dB below its maximum over the sweep, which is printed as `peak_<mode>_db` at `fpeak_<mode>_hz`. A mode whose maximum lies at either end of the sweep gets no corner, and a corner whose end of the sweep lies within 3 dB of the maximum is not printed, so its row fails for want of a figure.
 
 The cmrr deck prints `outcm_error_mv`, the distance of the output common mode from VDD/2 in its operating point, beside `cmrr50_db`. Both are measured only from a plausible operating point.
 
