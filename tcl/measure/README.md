@@ -89,3 +89,5 @@ The ECG gain is measured over exactly one period of the 20 Hz input, starting 2 
 The loop tests and the stability cases build their probe data from closed-form models in tests/measure/probe.tcl, which has its own complex arithmetic so that the cases do not depend on the package. The models are an amplifier behind a frequency-dependent output impedance driving the input impedance of its feedback network, the same amplifier with a reverse capacitance from its output to its input, and a general non-reciprocal two-port.
 
 The figures that a deck measures itself are tested by running the deck. tests/measure/deck.tcl writes a copy of the bench deck with the project's cells replaced by a stand-in from tests/cases/measure/decks/ and its parameters ahead of the deck, runs ngspice on it and reads the `name = number` lines as signoff does. The stand-ins are ideal sources, resistors and capacitors with a response known in closed form, and they keep the internal nodes that the decks check on the operating point. These tests need ngspice on the path.
+
+crossings.test covers the reading of the corners and of signoff's verdicts in tcl/crossings/crossings.tcl, which `make crossings` runs to write doc/crossings.rst.
