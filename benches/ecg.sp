@@ -37,7 +37,7 @@ cready ready 0 10f
 
 * the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge
 .option method=gear reltol=1e-4 itl1=1000 chgtol=1e-16 trtol=1
-.save v(vdd) v(ready) v(outp) v(outn) v(sp) v(sn)
+.save v(vdd) v(pd) v(ready) v(outp) v(outn) v(sp) v(sn)
 .tran 1u 55m
 
 .control

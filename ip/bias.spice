@@ -51,9 +51,9 @@ XRGT VTG VGR0 VSS rhigh w=0.5u l=3992.6u
 XRGR VGR0 VGB VSS rhigh w=0.5u l=638.8u
 XRGB VGB VSS VSS rhigh w=0.5u l=692.1u
 
-* VPR, the gate level of the B-side pseudo-resistors: a device of their kind (0.15u fingers) 30000 times wider for
-* its length carries 1 nA from VCM, so the pseudo-resistors pass about 0.03 pA at zero bias (0.5 Tohm) and track
-* their own threshold at every corner
+* VPR, the gate level of the B-side pseudo-resistors: a device of their kind (0.15u fingers, W/L 45) carries 1 nA
+* from VCM, so that the pseudo-resistors (W/L 1/5300) at the output common mode are held off by the same margin
+* below their threshold at every corner and pass a few femtoamperes at zero bias
 XPRD VPR VPR VCM VCM sg13_lv_pmos w=360u l=8u ng=2400
 XPRS VPR BIAS_EN NPR VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * about 1 nA from IREF's 2u/2u diode, a narrow long device

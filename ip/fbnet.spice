@@ -18,10 +18,11 @@ XPAP2 VCM VCM AP VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u 
 XPAN1 AN AN VCM VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XPAN2 VCM VCM AN VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* B-side pseudo-resistors to the outputs, gates on VPR and wells on the outputs; long, because their gate
-* capacitance goes to VPR and not across cf
-XPBP1 BP VPR OUTP OUTP sg13_lv_pmos w=0.15u l=100u ng=1
-XPBN1 BN VPR OUTN OUTN sg13_lv_pmos w=0.15u l=100u ng=1
+* B-side pseudo-resistors to the outputs, gates on VPR and wells on the outputs: held off, they pass only the B
+* nodes' own DC current, which keeps the B-side corner 1/(2 pi R Cf) near 1 Hz at 70 C; long, because their gate
+* capacitance then goes to VPR and not across cf
+XPBP1 BP VPR OUTP OUTP sg13_lv_pmos w=0.15u l=800u ng=1
+XPBN1 BN VPR OUTN OUTN sg13_lv_pmos w=0.15u l=800u ng=1
 
 * fast-settle switches, PMOS in the low-impedance side's well so that no junction leaks into A or B
 XSAP AP FSB VCM VCM sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -55,7 +55,7 @@ Each input device side has its well A on Cin (the B wells sit on Cf + C2, which 
 
 where S_G = 2q Σ|I| over every DC current on the gate (tunnelling, leaker, open reset) plus the leakers' own flicker, gl² Kg/(A_L f), with gl their transconductance and A_L their area. A well node contributes 2q Σ|I| / (ωCin)² over every DC current on it. The channel's noise is the sum over the four sides and four wells, integrated from 0.5 to 150 Hz. The second stage, the loads and the pseudo-resistors' thermal noise are left out, and the model reads low by about that much.
 
-tcl/floor/floor.tcl evaluates the model from a device run and a noise run (``tclsh tcl/floor/floor.tcl build/device/CORNER/device.log RUN_FOLDER``, the folder of ``signoff sim signoff/wimqfg.toml noise --corner CORNER``), with tcllib's Romberg integration in ln f. On the kept design it gives 32.3 uVrms against .noise's 36.4 at tt (0.89) and 65.7 against 82.1 at fast (0.80), and 23.4 against 25.5 at slow, so it agrees within 30 % at every corner.
+tcl/floor/floor.tcl evaluates the model from a device run and a noise run (``tclsh tcl/floor/floor.tcl build/device/CORNER/device.log RUN_FOLDER``, the folder of ``signoff sim signoff/wimqfg.toml noise --corner CORNER``), with tcllib's Romberg integration in ln f. On the kept design it gives 32.5 uVrms against .noise's 36.8 at tt (0.88) and 65.6 against 83.9 at fast (0.78), and 23.5 against 25.6 at slow, so it agrees within 30 % at every corner.
 
 Floor against area and Cq
 -------------------------
@@ -175,8 +175,8 @@ Each attempt was run on the schematic with ``signoff sim signoff/wimqfg.toml noi
      - 33.2 / 24.9 / 80.6
      - open reset carries 1.6 fA at tt, 0.1 fA at slow and 0.5 pA (4 % of the gate current) at fast, against 0.54 pA, 0.01 pA and 9.3 pA before; reset level against held level −30, −85 and +40 mV, against −96 to −152 mV for the first cut's reset to VGB; the gain at fast is still 33 dB
    * - 3, well current on the A and B nodes
-     - input drains cascoded on VGB (W60/L2 per output, a third of the input density), VGB 0.13 VDD and VGR0 0.25 VDD, fast-settle PMOS switches 0.5u and 2u to 0.3u, B-side pseudo-resistors 0.15/100 with their gates on VPR from a device of their kind 30000 times wider carrying 1 nA from VCM
-     - 36.4 / 25.5 / 82.1
-     - A and B node currents at fast 4.4 and 1.2 pA (sum of magnitudes) against 13.8 and 13.5 pA; gain at fast 39.70 dB (ECG) and 39.82 dB (EMG); worst CMRR of 20 samples 70.0 dB
+     - input drains cascoded on VGB (W60/L2 per output, a third of the input density), VGB 0.13 VDD and VGR0 0.25 VDD, fast-settle PMOS switches 0.5u and 2u to 0.3u, B-side pseudo-resistors 0.15/800 with their gates on VPR from a device of their kind (W/L 45) carrying 1 nA from VCM
+     - 36.8 / 25.6 / 83.9
+     - A and B node currents at fast 4.4 and 1.2 pA (sum of magnitudes) against 13.8 and 13.5 pA; gain at fast 39.75 dB (ECG) and 39.98 dB (EMG); worst CMRR of 20 samples 70.7 dB
    
-The third attempt is kept, because it is the only one that meets the gain rows at every corner. Its noise is 4 to 5 uVrms above the second attempt's at tt and fast, from the higher gate level (VGB 0.13 VDD) that the source junctions need at fast, which raises the tunnelling current by a third.
+The third attempt is kept, because it is the only one that meets the gain rows at every corner. Its noise is 3 to 4 uVrms above the second attempt's at tt and fast, from the higher gate level (VGB 0.13 VDD) that the source junctions need at fast, which raises the tunnelling current by a quarter at tt and by nearly half at fast.
