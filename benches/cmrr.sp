@@ -33,8 +33,15 @@ xdut vdd 0 inp inn iref mb en fsg fs fsb outp outn outp outn chan
 clp outp 0 2p
 cln outn 0 2p
 
+* starting guesses for the femtoampere nodes (wells, gates, the floating reset level), without which the
+* operating point of some mismatch samples and of the slow corner does not converge
+.nodeset v(xdut.ap)={vdd/2} v(xdut.an)={vdd/2} v(xdut.bp)={vdd/2} v(xdut.bn)={vdd/2}
+.nodeset v(xdut.gap)={0.25*vdd} v(xdut.gan)={0.25*vdd} v(xdut.gbp)={0.25*vdd} v(xdut.gbn)={0.25*vdd}
+.nodeset v(xdut.xcore.xfdda.vgr)={0.25*vdd} v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xdut.xcore.xfdda.s1)={vdd/2+0.05} v(xdut.xcore.xfdda.s2)={vdd/2+0.05} v(xdut.xcore.xfdda.dp)={vdd/2-0.05} v(xdut.xcore.xfdda.dn)={vdd/2-0.05}
+
 * a looser reltol than 1e-3 leaves the two halves' operating points a few mV apart, which would read as mismatch
-.option reltol=1e-3 gmin=1e-14 itl1=1000
+.option reltol=1e-3 gmin=1e-15 itl1=1000
 
 .control
 op
@@ -51,14 +58,15 @@ if sane = 1
 
   ac lin 1 50 50
   let adm = mag(v(outp, outn)) / mag(v(sp, cm))
+  set dmplot = $curplot
 
   alter vsig acmag = 0
   alter vcm acmag = 1
   ac lin 1 50 50
   let acm = mag(v(outp, outn)) / mag(v(cm))
 
-  let cmrr50_db = db(ac1.adm / acm)
-  let adm50_db = db(ac1.adm)
+  let cmrr50_db = db({$dmplot}.adm / acm)
+  let adm50_db = db({$dmplot}.adm)
   let acm50_db = db(acm)
   print adm50_db acm50_db cmrr50_db
 else

@@ -39,8 +39,15 @@ cln outn 0 2p
 
 .param emg=0 fs=0 dm=1 cm=0 inject_v=1 inject_i=0
 
+* starting guesses for the femtoampere nodes (wells, gates, the floating reset level), without which the
+* operating point of some mismatch samples and of the slow corner does not converge
+.nodeset v(xdut.ap)={vdd/2} v(xdut.an)={vdd/2} v(xdut.bp)={vdd/2} v(xdut.bn)={vdd/2}
+.nodeset v(xdut.gap)={0.25*vdd} v(xdut.gan)={0.25*vdd} v(xdut.gbp)={0.25*vdd} v(xdut.gbn)={0.25*vdd}
+.nodeset v(xdut.xcore.xfdda.vgr)={0.25*vdd} v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(xdut.xcore.xfdda.s1)={vdd/2+0.05} v(xdut.xcore.xfdda.s2)={vdd/2+0.05} v(xdut.xcore.xfdda.dp)={vdd/2-0.05} v(xdut.xcore.xfdda.dn)={vdd/2-0.05}
+
 * the kit's reltol of 1e-4 stalls the operating point of the pseudo-resistor nodes; each state sets its own below
-.option reltol=1e-2 gmin=1e-14 itl1=1000
+.option reltol=1e-2 gmin=1e-15 itl1=1000
 
 .control
 set wr_singlescale
@@ -116,9 +123,9 @@ foreach index 1 2 3 4 5 6 7 8
   * with fast-settle held the nodes are low-impedance and reltol 1e-2 can settle on a false solution;
   * without it only reltol 1e-2 converges at 0 C, and every state must pass the check on its operating point
   if $index > 4
-    option reltol=1e-3 gmin=1e-14
+    option reltol=1e-3 gmin=1e-15
   else
-    option reltol=1e-2 gmin=1e-14
+    option reltol=1e-2 gmin=1e-15
   end
   alterparam inject_v=0
   alterparam inject_i=0

@@ -46,18 +46,18 @@ XRVB VCM VSS VSS rhigh w=0.5u l=351.5u
 * the leakers at 27 C (at 70 C, fast, it still carries two thirds of the gate current), while the gates stay low
 * enough for the tails at 0.8 V
 XSG VTG ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRGT VTG VGR0 VSS rhigh w=0.5u l=3992.6u
+XRGT VTG VGR0 VSS rhigh w=0.5u l=4152.3u
 * VGR0, the gate reset level, 0.22 VDD: near the level the gates hold with their leakers at 27 C
 XRGR VGR0 VGB VSS rhigh w=0.5u l=638.8u
-XRGB VGB VSS VSS rhigh w=0.5u l=692.1u
+XRGB VGB VSS VSS rhigh w=0.5u l=532.4u
 
-* VPR, the gate level of the B-side pseudo-resistors: a device of their kind (0.15u fingers, W/L 45) carries 1 nA
+* VPR, the gate level of the B-side pseudo-resistors: a device of their kind (0.15u fingers, W/L 45) carries 0.5 nA
 * from VCM, so that the pseudo-resistors (W/L 1/5300) at the output common mode are held off by the same margin
 * below their threshold at every corner and pass a few femtoamperes at zero bias
 XPRD VPR VPR VCM VCM sg13_lv_pmos w=360u l=8u ng=2400
 XPRS VPR BIAS_EN NPR VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* about 1 nA from IREF's 2u/2u diode, a narrow long device
-XPRM NPR IREF VSS VSS sg13_lv_nmos w=0.15u l=150u ng=1
+* about 0.5 nA from IREF's 2u/2u diode, a narrow long device
+XPRM NPR IREF VSS VSS sg13_lv_nmos w=0.15u l=300u ng=1
 
 * wire loads
 XW1 IREF VSS cparasitic c=20f

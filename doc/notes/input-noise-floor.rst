@@ -55,12 +55,12 @@ Each input device side has its well A on Cin (the B wells sit on Cf + C2, which 
 
 where S_G = 2q Σ|I| over every DC current on the gate (tunnelling, leaker, open reset) plus the leakers' own flicker, gl² Kg/(A_L f), with gl their transconductance and A_L their area. A well node contributes 2q Σ|I| / (ωCin)² over every DC current on it. The channel's noise is the sum over the four sides and four wells, integrated from 0.5 to 150 Hz. The second stage, the loads and the pseudo-resistors' thermal noise are left out, and the model reads low by about that much.
 
-tcl/floor/floor.tcl evaluates the model from a device run and a noise run (``tclsh tcl/floor/floor.tcl build/device/CORNER/device.log RUN_FOLDER``, the folder of ``signoff sim signoff/wimqfg.toml noise --corner CORNER``), with tcllib's Romberg integration in ln f. On the kept design it gives 32.5 uVrms against .noise's 36.8 at tt (0.88) and 65.6 against 83.9 at fast (0.78), and 23.5 against 25.6 at slow, so it agrees within 30 % at every corner.
+tcl/floor/floor.tcl evaluates the model from a device run and a noise run (``tclsh tcl/floor/floor.tcl build/device/CORNER/device.log RUN_FOLDER``, the folder of ``signoff sim signoff/wimqfg.toml noise --corner CORNER``), with tcllib's Romberg integration in ln f. On the kept design it gives 32.8 uVrms against .noise's 37.1 at tt (0.88) and 68.3 against 90.5 at fast (0.76), and 23.7 against 25.9 at slow, so it agrees within 30 % at every corner.
 
 Floor against area and Cq
 -------------------------
 
-For the floor the leaker carries the gate current alone, S_G = 4qIg, its conductance is Ig/(nUT) with n = 1.3, and Ig = j·A with j the tunnelling current per um² of the channel's own input devices at their bias (0.24 pA/um² at tt and 0.85 pA/um² at fast, from the kept design's operating point). H follows from Cq, the gate capacitance (5 fF/um² of input device) and that conductance. The wells are left out, so this is a lower bound for the input devices alone, in uVrms over 0.5 to 150 Hz for four sides. Area is per side.
+For the floor the leaker carries the gate current alone, S_G = 4qIg, its conductance is Ig/(nUT) with n = 1.3, and Ig = j·A with j the tunnelling current per um² of the channel's own input devices at their bias (0.24 pA/um² at tt and 0.86 pA/um² at fast, from the kept design's operating point). H follows from Cq, the gate capacitance (5 fF/um² of input device) and that conductance. The wells are left out, so this is a lower bound for the input devices alone, in uVrms over 0.5 to 150 Hz for four sides. Area is per side.
 
 The area budget is four Cq of at most 80 pF, 0.21 mm² of cap_cmim at 1.5 fF/um², which with Cin, C2 and the Miller capacitors keeps the channel's capacitors near 0.4 mm².
 
@@ -76,37 +76,37 @@ The area budget is four Cq of at most 80 pF, 0.21 mm² of cap_cmim at 1.5 fF/um�
      - 80
      - 160
    * - 10 pF
-     - 66.4
-     - **59.2**
-     - 65.2
-     - 80.2
-     - 95.9
-     - 105.7
-     - 109.6
+     - 66.6
+     - **59.7**
+     - 65.9
+     - 81.1
+     - 96.9
+     - 106.5
+     - 110.4
    * - 20 pF
-     - 61.8
-     - 48.5
-     - **45.4**
-     - 52.1
-     - 65.3
-     - 78.5
-     - 86.7
+     - 62.0
+     - 48.8
+     - **45.8**
+     - 52.7
+     - 66.0
+     - 79.3
+     - 87.4
    * - 40 pF
-     - 60.3
-     - 44.8
-     - **37.0**
-     - 37.4
-     - 45.5
-     - 58.4
-     - 70.7
-   * - 80 pF
-     - 59.8
-     - 43.4
-     - 33.6
-     - **30.7**
-     - 34.8
+     - 60.5
      - 44.9
-     - 58.7
+     - **37.2**
+     - 37.8
+     - 46.1
+     - 59.0
+     - 71.4
+   * - 80 pF
+     - 60.0
+     - 43.5
+     - 33.8
+     - **30.9**
+     - 35.1
+     - 45.4
+     - 59.4
 
 .. list-table:: floor at fast (uVrms)
    :header-rows: 1
@@ -120,39 +120,39 @@ The area budget is four Cq of at most 80 pF, 0.21 mm² of cap_cmim at 1.5 fF/um�
      - 80
      - 160
    * - 10 pF
-     - **89.0**
-     - 97.2
-     - 113.2
-     - 124.4
+     - **89.6**
+     - 98.1
+     - 114.3
+     - 125.6
+     - 129.0
      - 128.0
-     - 127.0
-     - 124.1
+     - 125.0
    * - 20 pF
-     - 72.5
-     - **68.8**
-     - 78.3
-     - 92.9
-     - 102.8
-     - 106.1
-     - 105.5
+     - 72.8
+     - **69.3**
+     - 79.1
+     - 93.8
+     - 103.7
+     - 106.9
+     - 106.3
    * - 40 pF
-     - 66.5
-     - **55.8**
-     - 57.6
-     - 69.3
-     - 84.0
-     - 93.7
-     - 97.1
+     - 66.7
+     - **56.1**
+     - 58.0
+     - 70.0
+     - 84.8
+     - 94.5
+     - 97.8
    * - 80 pF
-     - 64.3
-     - 50.5
-     - **47.2**
-     - 54.5
-     - 69.4
-     - 85.6
-     - 96.1
+     - 64.4
+     - 50.7
+     - **47.5**
+     - 55.0
+     - 70.0
+     - 86.4
+     - 96.9
 
-The minimum inside the budget is 30.7 uVrms at tt (20 um² per side) and 47.2 uVrms at fast (10 um²), both at Cq = 80 pF. Cq beyond Cin helps little, because the gate noise sees Cq in series with Cin. The specification's 4 uVrms is eight to twelve times below the floor of this input on this kit, before the wells, the leakers' flicker and the rest of the amplifier are counted.
+The minimum inside the budget is 30.9 uVrms at tt (20 um² per side) and 47.5 uVrms at fast (10 um²), both at Cq = 80 pF. Cq beyond Cin helps little, because the gate noise sees Cq in series with Cin. The specification's 4 uVrms is eight to twelve times below the floor of this input on this kit, before the wells, the leakers' flicker and the rest of the amplifier are counted.
 
 Attempts
 --------
@@ -175,8 +175,8 @@ Each attempt was run on the schematic with ``signoff sim signoff/wimqfg.toml noi
      - 33.2 / 24.9 / 80.6
      - open reset carries 1.6 fA at tt, 0.1 fA at slow and 0.5 pA (4 % of the gate current) at fast, against 0.54 pA, 0.01 pA and 9.3 pA before; reset level against held level −30, −85 and +40 mV, against −96 to −152 mV for the first cut's reset to VGB; the gain at fast is still 33 dB
    * - 3, well current on the A and B nodes
-     - input drains cascoded on VGB (W60/L2 per output, a third of the input density), VGB 0.13 VDD and VGR0 0.25 VDD, fast-settle PMOS switches 0.5u and 2u to 0.3u, B-side pseudo-resistors 0.15/800 with their gates on VPR from a device of their kind (W/L 45) carrying 1 nA from VCM
-     - 36.8 / 25.6 / 83.9
-     - A and B node currents at fast 4.4 and 1.2 pA (sum of magnitudes) against 13.8 and 13.5 pA; gain at fast 39.75 dB (ECG) and 39.98 dB (EMG); worst CMRR of 20 samples 70.7 dB
+     - input drains cascoded on VGB (W60/L2 per output, a third of the input density), VGB 0.10 VDD and VGR0 0.22 VDD, fast-settle PMOS switches 0.5u and 2u to 0.3u, B-side pseudo-resistors 0.15/800 with their gates on VPR from a device of their kind (W/L 45) carrying 0.5 nA from VCM
+     - 37.1 / 25.9 / 90.5
+     - A and B node currents at fast 6.2 and 1.1 pA (sum of magnitudes) against 13.8 and 13.5 pA; gain at fast 39.74 dB (ECG) and 39.98 dB (EMG); lower corner at fast 0.86 Hz (ECG) and 0.95 Hz (EMG); worst CMRR of 20 samples 71.3 dB
    
-The third attempt is kept, because it is the only one that meets the gain rows at every corner. Its noise is 3 to 4 uVrms above the second attempt's at tt and fast, from the higher gate level (VGB 0.13 VDD) that the source junctions need at fast, which raises the tunnelling current by a quarter at tt and by nearly half at fast.
+The third attempt is kept, because it is the only one that meets the gain rows at every corner. Its noise is 4 uVrms above the second attempt's at tt and 10 uVrms at fast, because the cascodes need the sources higher, which raises the tunnelling current by half there. VGB was lowered from 0.13 to 0.10 VDD, because the source junctions' forward bias in EMG mode lifted the lower corner at fast above 1 Hz.

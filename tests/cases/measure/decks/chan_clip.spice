@@ -6,7 +6,19 @@ rs1 VDD sc 1meg
 rs2 sc VSS 1meg
 .ends fakecmfb
 
+.subckt fakefdda VDD VSS
+* the nodes that the benches give starting guesses
+rf1 VDD s1 1meg
+rf2 s1 dp 1meg
+rf3 dp vgr 1meg
+rf4 vgr VSS 1meg
+rf5 VDD s2 1meg
+rf6 s2 dn 1meg
+rf7 dn VSS 2meg
+.ends fakefdda
+
 .subckt fakecore VDD VSS
+xfdda VDD VSS fakefdda
 rc1 VDD cmc 3meg
 rc2 cmc VSS 1meg
 xcmfb VDD VSS fakecmfb
@@ -18,8 +30,12 @@ rv1 VDD vcm 1meg
 rv2 vcm VSS 1meg
 eap ap VSS vcm VSS 1
 ebp bp VSS vcm VSS 1
+ean an VSS vcm VSS 1
+ebn bn VSS vcm VSS 1
 egap gap VSS VDD VSS 0.2
+egan gan VSS VDD VSS 0.2
 egbp gbp VSS VDD VSS 0.2
+egbn gbn VSS VDD VSS 0.2
 eo1p o1p VSS VDD VSS 0.25
 xcore VDD VSS fakecore
 riref IREF VSS 1meg
