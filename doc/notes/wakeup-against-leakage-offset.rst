@@ -1,0 +1,32 @@
+Wake-up against an offset that leakage sets
+===========================================
+
+The wake-up row compares the output with a reference instance at its operating point, which is the state that the channel reaches seconds after fast-settle opens. Fast-settle shorts the B nodes to the outputs and holds the gates at VGR, so the state it stores has no drop across the B-side pseudo-resistors and the gates at one level. At DC the B-side pseudo-resistors, held off from VPR, carry each B node's own junction and tunnelling current, and with an input offset the two B nodes sit at different levels, so their junction currents and with them the pseudo-resistors' drops differ by a large amount.
+
+A temporary deck held the channel (no sequencer) in fast-settle from its operating point, released FS and FS_GATE 100 us apart in either order, and compared the output with a second instance at its operating point, both with 10 mV added to the threshold of the pair-1 P devices (the offset of the wakeup bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stored output (mV)
+     - reference output (mV)
+     - OUTP − BP, OUTN − BN in the reference (mV)
+     - error 2 ms after release (mV)
+   * - tt
+     - 50.3
+     - 220.0
+     - +17, −156
+     - −170
+   * - slow
+     - 49.9
+     - 179.1
+     - 
+     - −129
+   * - fast
+     - 49.8
+     - 325.8
+     - +186, −94
+     - −270
+
+The stored output is the bulk-driven offset, five times the threshold offset, in either release order, because the gates cannot move in 100 us. The remaining 130 to 280 mV is the difference of the B-side drops, which settles with the B-side corner over seconds. A row that compares a fast wake-up with this reference therefore cannot be met with an offset of this size, whatever the counts. The drops come from the pseudo-resistors being held far off, which the lower corner at fast needs, against currents that depend exponentially on the B level through the pair-2 source junctions. The same mechanism sets the output offset before trim on mismatch samples (the cmrr bench's single-ended outputs spread from 0.41 to 0.48 V at tt).
