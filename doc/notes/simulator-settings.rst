@@ -69,3 +69,31 @@ Two traps of the control language affect these benches. `meas ... max` returns t
 Two traps stopped the whole-circuit transients with "timestep too small". A bench clock whose period and edges are not exact in binary put a breakpoint a hair from another at one particular edge; the clocks now use 1/32768 s with edges of 2^-26 s. The standard cells on transistors need `reltol=1e-4 chgtol=1e-16 trtol=1` and a 1 us step limit, and then cost about 0.25 s of simulation per microsecond while the clock runs, so the wakeup and ecg benches stop their clocks 28 periods in. The reference instance of the wakeup bench needs starting guesses (.nodeset) for its femtoampere nodes to reach its operating point at 0 C.
 
 The kit's NWell-to-substrate diode (`ddnwpsub`) is not among the devices that `signoff` knows, so it looks for a subcircuit of that name in the schematic. The wells use the kit's `isolbox` instead, with its isolated-substrate terminal tied to the well, which shorts its inner junction and leaves exactly the `ddnwpsub` diode.
+
+On the input stage with cascoded drains and held-off B-side pseudo-resistors every AC bench runs at gmin = 1e-15, and the noise, CMRR, stability and swing decks also give starting guesses (.nodeset) for the wells, the gates, the floating reset level VGR, the outputs, the tails and the cascode nodes. Without them 2 or 3 of the 20 CMRR samples and the stability bench at slow fell back to the pseudo-transient. At tt, one decade lower (1e-16, temporary copies of the decks) left every figure within its tolerance:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14
+
+   * - figure at tt
+     - gmin 1e-15
+     - gmin 1e-16
+   * - vin_rms_uv
+     - 37.128
+     - 37.127
+   * - gain_ecg_db, gain_emg_db
+     - 40.065, 40.107
+     - 40.063, 40.107
+   * - flow_ecg_hz, flow_emg_hz
+     - 0.0858, 0.1655
+     - 0.0816, 0.1667
+   * - fhigh_ecg_hz, fhigh_emg_hz
+     - 1364.5, 2875.9
+     - 1366.8, 2876.2
+   * - pm_ecg, pm_emg, pm_cmfb_ecg, pm_cmfb_emg (deg)
+     - 90.72, 91.02, 64.19, 72.74
+     - 90.72, 91.02, 64.19, 72.74
+   * - vin_peak_mv (swing)
+     - 7.28
+     - 7.28
