@@ -4,6 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/seq.mk
 include mk/measure.mk
+include mk/layout.mk
 
 .PHONY: all typical signoff test clean
 
@@ -13,10 +14,10 @@ all: seq
 typical: seq
 	$(SIGNOFF) sim signoff/wimqfg.toml ecg --corner tt
 
-signoff: seq
+signoff: seq layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: seq
+test: seq layout
 	@tclsh tests/run.tcl $(CONFIGS)
 
 clean:
