@@ -30,9 +30,4 @@ XMC2 CMD REF SC SC sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMCD1 CMC CMC VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCD2 CMD CMD VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire loads
-XW1 CMS VSS cparasitic c=15f
-XW2 REF VSS cparasitic c=10f
-XW3 CMC VSS cparasitic c=10f
-
 .ends cmfb

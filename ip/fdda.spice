@@ -67,18 +67,4 @@ XRAN GAN FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u 
 XRBP GBP FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XRBN GBN FSG VGB VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* wire loads
-XW1 O1P VSS cparasitic c=20f
-XW2 O1N VSS cparasitic c=20f
-XW3 S1 VSS cparasitic c=10f
-XW9 D3P VSS cparasitic c=5f
-XW10 D3N VSS cparasitic c=5f
-XW11 D4P VSS cparasitic c=5f
-XW12 D4N VSS cparasitic c=5f
-XW4 S2 VSS cparasitic c=10f
-XW5 GAP VSS cparasitic c=10f
-XW6 GAN VSS cparasitic c=10f
-XW7 GBP VSS cparasitic c=10f
-XW8 GBN VSS cparasitic c=10f
-
 .ends fdda
