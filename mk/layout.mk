@@ -15,3 +15,10 @@ $(LAYOUT_BUILD)/core.gds: layout/core.tcl
 	PDK_ROOT='$(PDK_ROOT)' PDK=ihp-sg13g2 $(MAGIC) -dnull -noconsole -rcfile '$(LAYOUT_RC)' layout/core.tcl \
 	  > $(LAYOUT_BUILD)/core.log 2>&1 < /dev/null
 	@test -s $@ || { grep -i error $(LAYOUT_BUILD)/core.log | tail -n 5; echo 'layout: no GDS written'; exit 1; }
+
+# the rule script's own tests, then the script on the core
+test-layout:
+	$(TCLSH) tests/layout/all.tcl
+
+rules-layout: $(LAYOUT_BUILD)/core.gds
+	$(TCLSH) layout/rules.tcl $(LAYOUT_BUILD)/core.gds

@@ -21,6 +21,8 @@ proc step {name command} {
 
 step "sequencer rtl testbench" {make --no-print-directory test-seq}
 step "measurement procedures" {make --no-print-directory test-measure}
+step "layout rule script" {make --no-print-directory test-layout}
+step "layout rules on the core" {make --no-print-directory rules-layout}
 foreach config $argv {
     step "signoff run $config" [list signoff run $config]
 }
