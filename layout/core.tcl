@@ -321,7 +321,6 @@ foreach row $rows {
     }
     set y [expr {[tracks $upper $gate_nets $y] + 1.2}]
 }
-set rows_top $y
 
 # straps on metal2 from each pin to its track, tracks on metal3 to the trunks on metal4 right of the rows
 set trunk_x [expr {$right + 2.0}]

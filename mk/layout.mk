@@ -4,7 +4,7 @@ TCLSH  ?= tclsh
 LAYOUT_BUILD := build/layout
 LAYOUT_RC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout test-layout rules-layout
+.PHONY: layout test-layout rules-layout layout-plot
 
 layout: $(LAYOUT_BUILD)/core.gds
 
@@ -22,3 +22,8 @@ test-layout:
 
 rules-layout: $(LAYOUT_BUILD)/core.gds
 	$(TCLSH) layout/rules.tcl $(LAYOUT_BUILD)/core.gds
+
+# picture of the drawn core for the documents, kept in doc/plots with its generator
+layout-plot: $(LAYOUT_BUILD)/core.gds
+	mkdir -p doc/plots
+	PDK_ROOT='$(PDK_ROOT)' klayout -zz -r layout/plot.py -rd gds=$(LAYOUT_BUILD)/core.gds -rd png=doc/plots/core_layout.png
