@@ -40,7 +40,7 @@ The CMFB sense and reference resistors fill the lower part of the core. Each is 
 
 Each input device is split into two halves, and each half has a well of its own that is its input node (AP, AN, BP or BN), with its tap under the device. Each pair is placed on a common centroid (AP AN AN AP, BP BN BN BP). The dummies at both ends of the row are in wells on VDD with every terminal on VDD, so that LVS drops them. The drawn input wells are 3.9 um x 6.78 um each (26.4 um², perimeter 21.4 um), two on each input node.
 
-Every source, drain and gate is taken on a Metal2 strap to its net's Metal3 track, drains and sources in a channel under the row and gates in a channel above it. The tracks run to Metal4 trunks at the right edge, one for each net, and every port of the core is labelled on its trunk.
+Every source, drain and gate is taken on a Metal2 strap to its net's Metal3 track, drains and sources in a channel under the row and gates in a channel above it. The rows end at the right edge of the resistors, where the tracks meet Metal4 trunks, one for each net, and every port of the core is labelled on its trunk. The high-impedance nets (AP, AN, BP, BN, the four gates, VGB and the CMFB reference) run between VSS shields, both as tracks and as trunks, so that they couple to ground and not to each other or to the outputs.
 
 Results
 -------
@@ -56,7 +56,7 @@ From `signoff run signoff/core.toml` on this machine (not in CI):
      - slow
      - fast
    * - size
-     - 222.6 um x 250.8 um (55,818 um²)
+     - 229.3 um x 266.3 um (61,076 um²)
      -
      -
    * - DRC (kit's KLayout deck)
@@ -72,7 +72,7 @@ From `signoff run signoff/core.toml` on this machine (not in CI):
      - 59.06
      - 49.22
 
-The whole configuration runs in about 22 s. The gain bench (benches/core_gain.sp) feeds the core alone from 0.1 uA sinks and resistive dividers for VCM and VGB, closes its common-mode loop through the sense inputs and holds the gate resets closed, so that the figure is the bulk-driven DC gain.
+The whole configuration runs in about 35 s. The gain bench (benches/core_gain.sp) feeds the core alone from 0.1 uA sinks and resistive dividers for VCM and VGB, closes its common-mode loop through the sense inputs and holds the gate resets closed, so that the figure is the bulk-driven DC gain.
 
 Rule script
 -----------

@@ -79,6 +79,10 @@ set rows {
 
 set ports {VDD VSS AP AN BP BN GAP GAN GBP GBN O1P O1N OUTP OUTN SNP SNN VGB VCM IB1 IB2 IB3 FSG}
 
+# high-impedance nets, each run between VSS shields in the channels and among the trunks; next to an output, a
+# gate track took enough of the output to change the closed-loop gain
+set quiet {AP AN BP BN GAP GAN GBP GBN VGB REF}
+
 set table $devices
 set devices {}
 foreach {name type w l fingers drain gate source bulk} $table {
@@ -140,6 +144,25 @@ proc place {instance generator x y parameters} {
     return [list [box values] $moved]
 }
 
+# a narrow device gets its gate contact along half the length, clear of its source and drain pads
+proc mos_parameters {spec} {
+    set parameters [list w [dict get $spec w] l [dict get $spec l] nf [dict get $spec fingers] botc 0]
+    if {[dict get $spec w] < 0.35} {
+        lappend parameters polycov 50 viagate 50
+    }
+    return $parameters
+}
+
+proc mos_width {spec} {
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_[dict get $spec type] probe {*}[mos_parameters $spec]
+    set cell [instance list celldef probe]
+    select cell probe
+    delete
+    lassign [lindex [cell_pins $cell] 0] x1 - x2
+    return [expr {$x2 - $x1}]
+}
+
 proc strap {channel net x y} {
     global straps
     lappend straps($channel) [list $net $x $y]
@@ -161,11 +184,26 @@ proc tap_bar {type x1 y1 x2 y2} {
     }
 }
 
-# tracks of a channel, one for each net, upwards from y
+# tracks of a channel upwards from y, one for each net, with a VSS shield on both sides of every quiet net
 proc tracks {channel nets y} {
-    global track pitch
-    foreach net [lsort -unique $nets] {
-        set track($channel,$net) $y
+    global track shields pitch quiet
+    set nets [lsort -unique $nets]
+    set order [lmap net $nets {expr {$net in $quiet ? [continue] : $net}}]
+    foreach net $quiet {
+        if {$net in $nets} {
+            lappend order shield $net
+        }
+    }
+    if {[lindex $order end] in $quiet} {
+        lappend order shield
+    }
+    set shields($channel) {}
+    foreach net $order {
+        if {$net eq "shield"} {
+            lappend shields($channel) $y
+        } else {
+            set track($channel,$net) $y
+        }
         set y [expr {$y + $pitch}]
     }
     return [expr {$y - $pitch}]
@@ -194,7 +232,8 @@ foreach {name units end_a end_b} $resistors {
     set x [expr {[lindex $area 2] + 2.0}]
     array unset head
 }
-set right [lindex $area 2]
+set resistor_right [lindex $area 2]
+set right $resistor_right
 set y [expr {[lindex $area 3] + 0.8}]
 set y [expr {[tracks 0 $resistor_nets $y] + 1.2}]
 
@@ -235,7 +274,19 @@ foreach row $rows {
         set previous $bulk
     }
 
+    # rows end at the right edge of the resistors, next to the trunks, to keep the tracks short
     set x 0
+    foreach group $groups {
+        foreach name [lrange $group 1 end] {
+            set x [expr {$x + [mos_width [dict get $devices $name]] + 0.6}]
+        }
+        set row_width [expr {$x - 0.6}]
+        if {$type eq "pmos"} {
+            set x [expr {$x + $well_space}]
+        }
+    }
+    set x [expr {$resistor_right - $row_width}]
+
     set top $bottom
     set gates {}
     set wells {}
@@ -245,12 +296,8 @@ foreach row $rows {
         set group_gates {}
         foreach name $names {
             set spec [dict get $devices $name]
-            set parameters [list w [dict get $spec w] l [dict get $spec l] nf [dict get $spec fingers] botc 0]
             set narrow [expr {[dict get $spec w] < 0.35}]
-            if {$narrow} {
-                lappend parameters polycov 50 viagate 50
-            }
-            lassign [place $name sg13_lv_[dict get $spec type] $x $bottom $parameters] area pins
+            lassign [place $name sg13_lv_[dict get $spec type] $x $bottom [mos_parameters $spec]] area pins
             set stripes {}
             foreach {label px py} $pins {
                 if {[string index $label 0] eq "G"} {
@@ -323,13 +370,38 @@ foreach row $rows {
 }
 
 # straps on metal2 from each pin to its track, tracks on metal3 to the trunks on metal4 right of the rows
-set trunk_x [expr {$right + 2.0}]
 set all_nets [lsort -unique [concat $ports [lmap key [array names track] {lindex [split $key ,] 1}]]]
-foreach net $all_nets {
-    set trunk($net) $trunk_x
-    set span($net) {}
+set order [lmap net $all_nets {expr {$net in $quiet ? [continue] : $net}}]
+foreach net $quiet {
+    if {$net in $all_nets} {
+        lappend order shield $net
+    }
+}
+lappend order shield
+set trunk_x [expr {$right + 2.0}]
+set ground_trunks {}
+foreach net $order {
+    if {$net eq "shield"} {
+        lappend ground_trunks $trunk_x
+    } else {
+        set trunk($net) $trunk_x
+        set span($net) {}
+    }
     set trunk_x [expr {$trunk_x + $pitch}]
 }
+lappend ground_trunks $trunk(VSS)
+set ground_end [tcl::mathfunc::max {*}$ground_trunks]
+
+# a VSS track or shield reaches every VSS trunk
+proc ground_track {x y} {
+    global ground_trunks ground_end span
+    rect metal3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$ground_end + 0.145}] [expr {$y + 0.1}]
+    foreach trunk_x $ground_trunks {
+        cut via3 $trunk_x $y
+    }
+    lappend span(VSS) $y
+}
+
 foreach channel [lsort -integer [array names straps]] {
     array unset reach
     foreach item $straps($channel) {
@@ -347,9 +419,17 @@ foreach channel [lsort -integer [array names straps]] {
     }
     foreach net [array names reach] {
         set ty $track($channel,$net)
+        if {$net eq "VSS"} {
+            ground_track $reach($net) $ty
+            continue
+        }
         rect metal3 [expr {$reach($net) - 0.145}] [expr {$ty - 0.1}] [expr {$trunk($net) + 0.145}] [expr {$ty + 0.1}]
         cut via3 $trunk($net) $ty
         lappend span($net) $ty
+    }
+    set channel_left [tcl::mathfunc::min {*}[lmap net [array names reach] {set reach($net)}]]
+    foreach ty $shields($channel) {
+        ground_track $channel_left $ty
     }
 }
 
@@ -376,6 +456,12 @@ foreach net $all_nets {
     set low [tcl::mathfunc::min {*}$span($net)]
     set high [expr {max([tcl::mathfunc::max {*}$span($net)], $low + 0.8)}]
     rect metal4 [expr {$trunk($net) - 0.1}] [expr {$low - 0.145}] [expr {$trunk($net) + 0.1}] [expr {$high + 0.145}]
+}
+set heights [concat {*}[lmap {net values} [array get span] {set values}]]
+set low [tcl::mathfunc::min {*}$heights]
+set high [tcl::mathfunc::max {*}$heights]
+foreach trunk_x $ground_trunks {
+    rect metal4 [expr {$trunk_x - 0.1}] [expr {$low - 0.145}] [expr {$trunk_x + 0.1}] [expr {$high + 0.145}]
 }
 
 # port labels at the top of the trunks
