@@ -107,6 +107,8 @@ layout/rules.tcl measures two of the kit's rules on a GDS file and exits non-zer
      - 50
      - 5
 
+The kit deck's formulas for the wide-metal rules (the metal separated from its own wide part, with KLayout's default shielding) give the same counts on every wide-metal test layout but one. Where two wide lines face each other (test wide-1.6), it reports nothing, and the script counts one violation, as the rule's text asks.
+
 It reads layers 1/0, 5/0, 6/0, 14/0, 31/0, 8/0, 10/0, 30/0, 50/0, 67/0 and 134/0, flattens placed cells turned by multiples of 90 degrees, and refuses slanted edges. Its tests (`make test-layout`) write small layouts from tests/cases/layout/cases.tcl into build/tests/layout and check the count of every rule. `make rules-layout` runs it on the core.
 
 Commands
