@@ -8,11 +8,12 @@ XRSP OUTP CMS VSS rhigh w=0.5u l=10816u
 XRSN OUTN CMS VSS rhigh w=0.5u l=10816u
 XRSB CMS VSS VSS rhigh w=0.5u l=3380u
 
-* sense caps, 0.2 pF per output over 0.64 pF, the same ratio as the resistors so that the divider is flat
+* sense caps, 0.4 pF per output over 1.27 pF, the same ratio as the resistors so that the divider is flat; twice
+* the first size, because the drawn resistor units put their own substrate capacitance on the sense node
 * without them the 6 Mohm sense node and the resistors' own capacitance put a pole near the loop's crossover
-XCSP OUTP CMS cap_cmim w=11.5u l=11.5u
-XCSN OUTN CMS cap_cmim w=11.5u l=11.5u
-XCSB CMS VSS cap_cmim w=20.6u l=20.6u
+XCSP OUTP CMS cap_cmim w=16.3u l=16.3u
+XCSN OUTN CMS cap_cmim w=16.3u l=16.3u
+XCSB CMS VSS cap_cmim w=29.1u l=29.1u
 
 * reference, same ratio from VCM
 XRRT VCM REF VSS rhigh w=0.5u l=5408u
@@ -29,10 +30,5 @@ XMC2 CMD REF SC SC sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * diode loads, CMC drives the trim share of the first-stage loads
 XMCD1 CMC CMC VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCD2 CMD CMD VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wire loads
-XW1 CMS VSS cparasitic c=15f
-XW2 REF VSS cparasitic c=10f
-XW3 CMC VSS cparasitic c=10f
 
 .ends cmfb

@@ -90,21 +90,4 @@ XRBU VGRB FSG VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRBIP FSGB FSG VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRBIN FSGB FSG VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* wire loads
-XW1 O1P VSS cparasitic c=20f
-XW2 O1N VSS cparasitic c=20f
-XW3 S1 VSS cparasitic c=10f
-XW13 DP VSS cparasitic c=10f
-XW14 DN VSS cparasitic c=10f
-XW15 VGR VSS cparasitic c=20f
-XW9 D3P VSS cparasitic c=5f
-XW10 D3N VSS cparasitic c=5f
-XW11 D4P VSS cparasitic c=5f
-XW12 D4N VSS cparasitic c=5f
-XW4 S2 VSS cparasitic c=10f
-XW5 GAP VSS cparasitic c=10f
-XW6 GAN VSS cparasitic c=10f
-XW7 GBP VSS cparasitic c=10f
-XW8 GBN VSS cparasitic c=10f
-
 .ends fdda
