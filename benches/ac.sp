@@ -35,12 +35,11 @@ cln outn 0 2p
 
 .param emg=0
 
-* starting guesses for the femtoampere nodes (wells, gates, the floating reset level), without which the
+* starting guesses for the femtoampere nodes (wells, gates) and the outputs, without which the
 * operating point of some mismatch samples and of the slow corner does not converge
 .nodeset v(xdut.ap)={vdd/2} v(xdut.an)={vdd/2} v(xdut.bp)={vdd/2} v(xdut.bn)={vdd/2}
 .nodeset v(xdut.gap)={0.25*vdd} v(xdut.gan)={0.25*vdd} v(xdut.gbp)={0.25*vdd} v(xdut.gbn)={0.25*vdd}
-.nodeset v(xdut.xcore.xfdda.vgr)={0.25*vdd} v(outp)={vdd/2} v(outn)={vdd/2}
-.nodeset v(xdut.xcore.xfdda.s1)={vdd/2+0.05} v(xdut.xcore.xfdda.s2)={vdd/2+0.05} v(xdut.xcore.xfdda.dp)={vdd/2-0.05} v(xdut.xcore.xfdda.dn)={vdd/2-0.05}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 * the kit's reltol of 1e-4 stalls the operating point of the pseudo-resistor nodes
 * gmin is 1e-15 because 1e-14 on the pseudo-resistor nodes moved the lower corner by 6 % at tt and 45 % at slow
@@ -68,10 +67,9 @@ foreach emg 0 1
   let op_{$mode}_gbp_v = v(xdut.gbp)
   let op_{$mode}_o1p_v = v(xdut.o1p)
   let op_{$mode}_cmc_v = v(xdut.xcore.cmc)
-  let op_{$mode}_cmfb_tail_vsd_v = v(vdd) - v(xdut.xcore.xcmfb.sc)
   let op_{$mode}_idd_ua = -i(vdd) * 1e6
   print op_{$mode}_vcm_v op_{$mode}_outcm_v op_{$mode}_ap_v op_{$mode}_bp_v op_{$mode}_gap_v op_{$mode}_gbp_v
-  print op_{$mode}_o1p_v op_{$mode}_cmc_v op_{$mode}_cmfb_tail_vsd_v op_{$mode}_idd_ua
+  print op_{$mode}_o1p_v op_{$mode}_cmc_v op_{$mode}_idd_ua
 
   * reltol 1e-2 can settle on a false operating point, so a state that fails this check gives no figure
   let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)

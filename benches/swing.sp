@@ -35,12 +35,11 @@ cln outn 0 2p
 
 .param amplitude=0.5m
 
-* starting guesses for the femtoampere nodes (wells, gates, the floating reset level), without which the
+* starting guesses for the femtoampere nodes (wells, gates) and the outputs, without which the
 * operating point of some mismatch samples and of the slow corner does not converge
 .nodeset v(xdut.ap)={vdd/2} v(xdut.an)={vdd/2} v(xdut.bp)={vdd/2} v(xdut.bn)={vdd/2}
 .nodeset v(xdut.gap)={0.25*vdd} v(xdut.gan)={0.25*vdd} v(xdut.gbp)={0.25*vdd} v(xdut.gbn)={0.25*vdd}
-.nodeset v(xdut.xcore.xfdda.vgr)={0.25*vdd} v(outp)={vdd/2} v(outn)={vdd/2}
-.nodeset v(xdut.xcore.xfdda.s1)={vdd/2+0.05} v(xdut.xcore.xfdda.s2)={vdd/2+0.05} v(xdut.xcore.xfdda.dp)={vdd/2-0.05} v(xdut.xcore.xfdda.dn)={vdd/2-0.05}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 * the kit's reltol of 1e-4 stalls the operating point of the pseudo-resistor nodes, and gmin is as in the ac bench
 .option reltol=1e-2 gmin=1e-15 itl1=1000

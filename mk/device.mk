@@ -32,3 +32,14 @@ $(DEVICE_BUILD)/%/device.log: benches/device.sp
 .PHONY: test-floor
 test-floor:
 	$(TCLSH) tests/floor/all.tcl
+
+# noise floor model against the channel's .noise at each corner, on the schematic
+FLOOR_CORNERS ?= tt fast slow
+.PHONY: floor
+floor: device seq
+	@for corner in $(FLOOR_CORNERS); do \
+	  echo "== $$corner"; \
+	  $(SIGNOFF) sim signoff/floor/floor.toml floor --corner $$corner --schematic > build/device/floor.$$corner.log 2>&1 \
+	    || { tail -n 5 build/device/floor.$$corner.log; exit 1; }; \
+	  $(TCLSH) tcl/floor/floor.tcl build/device/$$corner/device.log build/signoff/floor.sim.floor/spec/floor/$$corner || exit 1; \
+	done

@@ -55,7 +55,7 @@ Each input device side has its well A on Cin (the B wells sit on Cf + C2, which 
 
 where S_G = 2q Σ|I| over every DC current on the gate (tunnelling, leaker, open reset) plus the leakers' own flicker, gl² Kg/(A_L f), with gl their transconductance and A_L their area. A well node contributes 2q Σ|I| / (ωCin)² over every DC current on it. The channel's noise is the sum over the four sides and four wells, integrated from 0.5 to 150 Hz. The second stage, the loads and the pseudo-resistors' thermal noise are left out, and the model reads low by about that much.
 
-tcl/floor/floor.tcl evaluates the model from a device run and a noise run (``tclsh tcl/floor/floor.tcl build/device/CORNER/device.log RUN_FOLDER``, the folder of ``signoff sim signoff/wimqfg.toml noise --corner CORNER``), with tcllib's Romberg integration in ln f. On the kept design it gives 32.8 uVrms against .noise's 37.1 at tt (0.88) and 68.3 against 90.5 at fast (0.76), and 23.7 against 25.9 at slow, so it agrees within 30 % at every corner.
+tcl/floor/floor.tcl evaluates the model from a device run and a run of the floor bench (benches/floor.sp, the noise bench with the operating point of every device on the gates and wells and an AC run of the gate-following ratio), with tcllib's Romberg integration in ln f. ``make floor`` runs both at the three corners on the schematic, through signoff/floor/floor.toml, and prints the model beside .noise and the floor table. On the kept design it gives 32.8 uVrms against .noise's 37.1 at tt (0.88) and 68.3 against 90.5 at fast (0.76), and 23.7 against 25.9 at slow, so it agrees within 30 % at every corner.
 
 Floor against area and Cq
 -------------------------
@@ -157,7 +157,7 @@ The minimum inside the budget is 30.9 uVrms at tt (20 um² per side) and 47.5 uV
 Attempts
 --------
 
-Each attempt was run on the schematic with ``signoff sim signoff/wimqfg.toml noise`` at the three corners and builds on the one before. The first cut gave 103, 57 and 182 uVrms at tt, slow and fast.
+Each attempt was run on the schematic with the noise bench at the three corners and builds on the one before. The first cut gave 103, 57 and 182 uVrms at tt, slow and fast.
 
 .. list-table::
    :header-rows: 1
