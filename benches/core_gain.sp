@@ -8,14 +8,16 @@ iib1 ib1 0 100n
 iib2 ib2 0 100n
 iib3 ib3 0 100n
 
-* VCM at mid-supply and VGB at 0.11 VDD from dividers, as the bias bank sets them
+* VCM at mid-supply, VGB at 0.11 VDD and VGR0 at 0.22 VDD from dividers, as the bias bank sets them
 rvct vdd vcm 1meg
 rvcb vcm 0 1meg
 rvgt vdd vgb 8.9meg
 rvgb vgb 0 1.1meg
+rvrt vdd vgr0 7.8meg
+rvrb vgr0 0 2.2meg
 
-* gate resets closed, so that the gates sit at VGB; left open, the gates' femtoampere balance stalls the operating
-* point of the extracted core for minutes or ends on a false one
+* gate resets closed, so that the reset buffer holds the gates at VGR0; left open, the gates' femtoampere balance
+* stalls the operating point of the extracted core for minutes or ends on a false one
 rfsg fsg vdd 10k
 
 * every input held at VCM through 1 Mohm, the differential source floating between the A inputs
@@ -26,7 +28,7 @@ rbp bp vcm 1meg
 rbn bn vcm 1meg
 
 * the sense inputs on the outputs, as in the channel
-xdut vdd 0 ap an bp bn gap gan gbp gbn o1p o1n outp outn outp outn vgb vcm ib1 ib2 ib3 fsg core
+xdut vdd 0 ap an bp bn gap gan gbp gbn o1p o1n outp outn outp outn vgb vgr0 vcm ib1 ib2 ib3 fsg core
 
 .option gmin=1e-15
 
