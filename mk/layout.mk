@@ -8,10 +8,12 @@ LAYOUT_RC     = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUT_BUILD)/core.gds
 
-# Magic exits 0 even when the script stops on an error, so the script writes the GDS only at its very end
+# Magic exits 0 even when the script stops on an error, so the script writes the GDS only at its very end, and
+# the old GDS is removed first so that a failed run cannot leave it to be checked
 $(LAYOUT_BUILD)/core.gds: layout/core.tcl
 	@test -n '$(PDK_ROOT)' || { echo 'PDK_ROOT must name the PDK folder'; exit 1; }
 	@mkdir -p $(LAYOUT_BUILD)
+	@rm -f $@
 	PDK_ROOT='$(PDK_ROOT)' PDK=ihp-sg13g2 $(MAGIC) -dnull -noconsole -rcfile '$(LAYOUT_RC)' layout/core.tcl \
 	  > $(LAYOUT_BUILD)/core.log 2>&1 < /dev/null
 	@test -s $@ || { grep -i error $(LAYOUT_BUILD)/core.log | tail -n 5; echo 'layout: no GDS written'; exit 1; }
