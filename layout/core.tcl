@@ -144,11 +144,15 @@ proc place {instance generator x y parameters} {
     return [list [box values] $moved]
 }
 
-# a narrow device gets its gate contact along half the length, clear of its source and drain pads
+# a narrow device gets its gate contact along half the length, clear of its source and drain pads; on a gate shorter
+# than the contact head, the head is moved 0.18 um further out, where its metal2 clears the pads' metal2
 proc mos_parameters {spec} {
     set parameters [list w [dict get $spec w] l [dict get $spec l] nf [dict get $spec fingers] botc 0]
     if {[dict get $spec w] < 0.35} {
         lappend parameters polycov 50 viagate 50
+    }
+    if {[dict get $spec l] < 0.3} {
+        lappend parameters gate_to_polycont 0.4
     }
     return $parameters
 }
@@ -370,7 +374,11 @@ foreach row $rows {
 }
 
 # straps on metal2 from each pin to its track, tracks on metal3 to the trunks on metal4 right of the rows
-set all_nets [lsort -unique [concat $ports [lmap key [array names track] {lindex [split $key ,] 1}]]]
+set strapped {}
+foreach channel [array names straps] {
+    lappend strapped {*}[lmap item $straps($channel) {lindex $item 0}]
+}
+set all_nets [lsort -unique [concat $ports $strapped]]
 set order [lmap net $all_nets {expr {$net in $quiet ? [continue] : $net}}]
 foreach net $quiet {
     if {$net in $all_nets} {
