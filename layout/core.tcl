@@ -1,53 +1,66 @@
 # device sizes, from ip/fdda.spice and ip/cmfb.spice: finger width and length (um), fingers, then drain gate source bulk
 set devices {
-    MB1   pmos 2    4  1   IB1  IB1  VDD  VDD
-    MBN1  pmos 2    4  1   VBN  IB1  VDD  VDD
-    MBN2  nmos 2    8  1   VBN  VBN  VSS  VSS
-    MT1   pmos 2    4  10  S1   IB1  VDD  VDD
-    MT2   pmos 2    4  10  S2   IB1  VDD  VDD
-    M1PA  pmos 5    2  1   O1P  GAP  S1   AP
-    M1PB  pmos 5    2  1   O1P  GAP  S1   AP
-    M1NA  pmos 5    2  1   O1N  GAN  S1   AN
-    M1NB  pmos 5    2  1   O1N  GAN  S1   AN
-    M2PA  pmos 5    2  1   O1N  GBP  S2   BP
-    M2PB  pmos 5    2  1   O1N  GBP  S2   BP
-    M2NA  pmos 5    2  1   O1P  GBN  S2   BN
-    M2NB  pmos 5    2  1   O1P  GBN  S2   BN
-    MLFP  nmos 2    8  5   O1P  VBN  VSS  VSS
-    MLFN  nmos 2    8  5   O1N  VBN  VSS  VSS
-    MLTP  nmos 2    8  5   O1P  CMC  VSS  VSS
-    MLTN  nmos 2    8  5   O1N  CMC  VSS  VSS
-    MB2   pmos 2    4  1   IB2  IB2  VDD  VDD
-    M4P   pmos 2    4  8   D4P  IB2  VDD  VDD
-    M4N   pmos 2    4  8   D4N  IB2  VDD  VDD
-    M4CP  pmos 2    1  8   OUTP VPC  D4P  VDD
-    M4CN  pmos 2    1  8   OUTN VPC  D4N  VDD
-    MPC1  pmos 0.5  8  1   VPC  VPC  VDD  VDD
-    MPC2  nmos 2    8  1   VPC  VBN  VSS  VSS
-    M3P   nmos 5    2  2   D3P  O1P  VSS  VSS
-    M3N   nmos 5    2  2   D3N  O1N  VSS  VSS
-    M3CP  nmos 5    1  2   OUTP VNC  D3P  VSS
-    M3CN  nmos 5    1  2   OUTN VNC  D3N  VSS
-    MBC1  pmos 2    4  1   VNC  IB2  VDD  VDD
-    MBC2  nmos 0.5  8  1   VNC  VNC  VSS  VSS
-    LAP1  pmos 0.3  10 1   VGB  VGB  GAP  VGB
-    LAP2  pmos 0.3  10 1   GAP  GAP  VGB  VGB
-    LAN1  pmos 0.3  10 1   VGB  VGB  GAN  VGB
-    LAN2  pmos 0.3  10 1   GAN  GAN  VGB  VGB
-    LBP1  pmos 0.3  10 1   VGB  VGB  GBP  VGB
-    LBP2  pmos 0.3  10 1   GBP  GBP  VGB  VGB
-    LBN1  pmos 0.3  10 1   VGB  VGB  GBN  VGB
-    LBN2  pmos 0.3  10 1   GBN  GBN  VGB  VGB
-    RAP   nmos 0.15 10 1   GAP  FSG  VGB  VSS
-    RAN   nmos 0.15 10 1   GAN  FSG  VGB  VSS
-    RBP   nmos 0.15 10 1   GBP  FSG  VGB  VSS
-    RBN   nmos 0.15 10 1   GBN  FSG  VGB  VSS
-    MCB   pmos 2    4  1   IB3  IB3  VDD  VDD
-    MCT   pmos 2    4  2   SC   IB3  VDD  VDD
-    MC1   pmos 4    1  1   CMC  CMS  SC   SC
-    MC2   pmos 4    1  1   CMD  REF  SC   SC
-    MCD1  nmos 2    8  1   CMC  CMC  VSS  VSS
-    MCD2  nmos 2    8  1   CMD  CMD  VSS  VSS
+    MB1   pmos 2    4    1   IB1  IB1  VDD  VDD
+    MBN1  pmos 2    4    1   VBN  IB1  VDD  VDD
+    MBN2  nmos 2    8    1   VBN  VBN  VSS  VSS
+    MT1   pmos 2    4    10  S1   IB1  VDD  VDD
+    MT2   pmos 2    4    10  S2   IB1  VDD  VDD
+    M1PA  pmos 5    2    1   DP   GAP  S1   AP
+    M1PB  pmos 5    2    1   DP   GAP  S1   AP
+    M1NA  pmos 5    2    1   DN   GAN  S1   AN
+    M1NB  pmos 5    2    1   DN   GAN  S1   AN
+    M2PA  pmos 5    2    1   DN   GBP  S2   BP
+    M2PB  pmos 5    2    1   DN   GBP  S2   BP
+    M2NA  pmos 5    2    1   DP   GBN  S2   BN
+    M2NB  pmos 5    2    1   DP   GBN  S2   BN
+    MCP   pmos 5    2    12  O1P  VGB  DP   DP
+    MCN   pmos 5    2    12  O1N  VGB  DN   DN
+    MLFP  nmos 2    8    5   O1P  VBN  VSS  VSS
+    MLFN  nmos 2    8    5   O1N  VBN  VSS  VSS
+    MLTP  nmos 2    8    5   O1P  CMC  VSS  VSS
+    MLTN  nmos 2    8    5   O1N  CMC  VSS  VSS
+    MB2   pmos 2    4    1   IB2  IB2  VDD  VDD
+    M4P   pmos 2    4    8   D4P  IB2  VDD  VDD
+    M4N   pmos 2    4    8   D4N  IB2  VDD  VDD
+    M4CP  pmos 2    1    8   OUTP VPC  D4P  VDD
+    M4CN  pmos 2    1    8   OUTN VPC  D4N  VDD
+    MPC1  pmos 0.5  8    1   VPC  VPC  VDD  VDD
+    MPC2  nmos 2    8    1   VPC  VBN  VSS  VSS
+    M3P   nmos 5    2    2   D3P  O1P  VSS  VSS
+    M3N   nmos 5    2    2   D3N  O1N  VSS  VSS
+    M3CP  nmos 5    1    2   OUTP VNC  D3P  VSS
+    M3CN  nmos 5    1    2   OUTN VNC  D3N  VSS
+    MBC1  pmos 2    4    1   VNC  IB2  VDD  VDD
+    MBC2  nmos 0.5  8    1   VNC  VNC  VSS  VSS
+    LAP1  pmos 1    100  1   VGB  VGB  GAP  VGB
+    LAP2  pmos 1    100  1   GAP  GAP  VGB  VGB
+    LAN1  pmos 1    100  1   VGB  VGB  GAN  VGB
+    LAN2  pmos 1    100  1   GAN  GAN  VGB  VGB
+    LBP1  pmos 1    100  1   VGB  VGB  GBP  VGB
+    LBP2  pmos 1    100  1   GBP  GBP  VGB  VGB
+    LBN1  pmos 1    100  1   VGB  VGB  GBN  VGB
+    LBN2  pmos 1    100  1   GBN  GBN  VGB  VGB
+    RAP   nmos 0.15 4    1   GAP  FSG  VGR  VSS
+    RAN   nmos 0.15 4    1   GAN  FSG  VGR  VSS
+    RBP   nmos 0.15 4    1   GBP  FSG  VGR  VSS
+    RBN   nmos 0.15 4    1   GBN  FSG  VGR  VSS
+    RT1   nmos 0.15 4    1   VGRB FSG  VGRM VSS
+    RT2   nmos 0.15 4    1   VGRM FSG  VGR  VSS
+    RBT   pmos 2    4    5   TR   IB1  VDD  VDD
+    RBE   pmos 1    0.13 1   TB   FSGB TR   VDD
+    RB1   pmos 4    1    1   XR   VGR0 TB   VDD
+    RB2   pmos 4    1    1   VGRB VGRB TB   VDD
+    RB3   nmos 2    2    1   XR   XR   VSS  VSS
+    RB4   nmos 2    2    1   VGRB XR   VSS  VSS
+    RBU   pmos 0.5  0.13 1   VGRB FSG  VDD  VDD
+    RBIP  pmos 0.5  0.13 1   FSGB FSG  VDD  VDD
+    RBIN  nmos 0.3  0.13 1   FSGB FSG  VSS  VSS
+    MCB   pmos 2    4    1   IB3  IB3  VDD  VDD
+    MCT   pmos 2    4    2   SC   IB3  VDD  VDD
+    MC1   pmos 4    1    1   CMC  CMS  SC   SC
+    MC2   pmos 4    1    1   CMD  REF  SC   SC
+    MCD1  nmos 2    8    1   CMC  CMC  VSS  VSS
+    MCD2  nmos 2    8    1   CMD  CMD  VSS  VSS
 }
 
 # rhigh chains in series units of 0.5u x 169u: units, then the two ends
@@ -68,20 +81,24 @@ set capacitors {
 }
 
 # rows from the resistors up: devices left to right; a row marked own gives each device a well of its own and a guard ring
+# the 100 um leakers go two to a row, since a row of two is already a little wider than the resistors
 set rows {
-    {MLFP MLTP MLTN MLFN MBN2 MPC2}
-    {MCD1 MCD2 MBC2 M3P M3CP M3CN M3N RAP RAN RBP RBN}
-    {own DUMA M1PA M1NA M1NB M1PB M2PA M2NA M2NB M2PB DUMB}
-    {LAP1 LAP2 LAN1 LAN2 LBP1 LBP2 LBN1 LBN2 MC1 MC2}
-    {MB1 MBN1 MT1 MT2 MCB MCT}
-    {MB2 MBC1 M4P M4N M4CP M4CN MPC1}
+    {MLFP MLTP MLTN MLFN MBN2 MPC2 RB3 RB4 RBIN}
+    {MCD1 MCD2 MBC2 M3P M3CP M3CN M3N RT1 RT2 RAP RAN RBP RBN}
+    {own MCP DUMA M1PA M1NA M1NB M1PB M2PA M2NA M2NB M2PB DUMB MCN}
+    {LAP1 LAP2}
+    {LAN1 LAN2}
+    {LBP1 LBP2}
+    {LBN1 LBN2}
+    {MB1 MBN1 MT1 MT2 RBT MCB MCT MC1 MC2}
+    {MB2 MBC1 M4P M4N M4CP M4CN MPC1 RBE RB1 RB2 RBU RBIP}
 }
 
-set ports {VDD VSS AP AN BP BN GAP GAN GBP GBN O1P O1N OUTP OUTN SNP SNN VGB VCM IB1 IB2 IB3 FSG}
+set ports {VDD VSS AP AN BP BN GAP GAN GBP GBN O1P O1N OUTP OUTN SNP SNN VGB VGR0 VCM IB1 IB2 IB3 FSG}
 
 # high-impedance nets, each run between VSS shields in the channels and among the trunks; next to an output, a
 # gate track took enough of the output to change the closed-loop gain
-set quiet {AP AN BP BN GAP GAN GBP GBN VGB REF}
+set quiet {AP AN BP BN GAP GAN GBP GBN VGB VGR REF}
 
 set table $devices
 set devices {}
