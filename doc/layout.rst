@@ -10,7 +10,7 @@ The picture is drawn from the GDS by layout/plot.py (`make layout-plot`).
 Floorplan
 ---------
 
-The CMFB sense and reference resistors fill the lower part of the core. Each is a chain of 0.5u x 169u rhigh units joined in series on Metal2 at alternate ends, so that both ends of a chain are at its top. The three cap_cmim sense capacitors lie over the resistors on Metal5 and TopMetal1. The devices are placed in six rows above them, from the bottom:
+The CMFB sense and reference resistors fill the lower part of the core. Each is a chain of 0.5u x 169u rhigh units joined in series on Metal2 at alternate ends, so that both ends of a chain are at its top. The three cap_cmim sense capacitors lie over the resistors on Metal5 and TopMetal1. The devices are placed in nine rows above them, from the bottom:
 
 .. list-table::
    :header-rows: 1
@@ -20,27 +20,29 @@ The CMFB sense and reference resistors fill the lower part of the core. Each is 
      - devices
      - well and tie
    * - 1
-     - first-stage loads MLFP MLTP MLTN MLFN, load and cascode bias MBN2 MPC2
+     - first-stage loads MLFP MLTP MLTN MLFN, load and cascode bias MBN2 MPC2, reset buffer mirror RB3 RB4 and inverter RBIN
      - substrate tie under the row
    * - 2
-     - CMFB diodes MCD1 MCD2, MBC2, second stage M3P M3CP M3CN M3N, gate resets RAP to RBN
+     - CMFB diodes MCD1 MCD2, MBC2, second stage M3P M3CP M3CN M3N, reset switches RT1 RT2, gate resets RAP to RBN
      - substrate tie under the row
    * - 3
-     - input pairs M1PA M1NA M1NB M1PB and M2PA M2NA M2NB M2PB between the dummies DUMA and DUMB
+     - drain cascode MCP, input pairs M1PA M1NA M1NB M1PB and M2PA M2NA M2NB M2PB between the dummies DUMA and DUMB, drain cascode MCN
      - one well for each device, in a substrate guard ring
-   * - 4
-     - leakers LAP1 to LBN2, CMFB pair MC1 MC2
-     - well on VGB, well on SC
-   * - 5
-     - MB1 MBN1 MT1 MT2 MCB MCT
-     - well on VDD
-   * - 6
-     - MB2 MBC1 M4P M4N M4CP M4CN MPC1
+   * - 4 to 7
+     - leakers LAP1 LAP2, LAN1 LAN2, LBP1 LBP2, LBN1 LBN2
+     - well on VGB in each row
+   * - 8
+     - MB1 MBN1 MT1 MT2, reset buffer tail RBT, MCB MCT, CMFB pair MC1 MC2
+     - well on VDD, well on SC
+   * - 9
+     - MB2 MBC1 M4P M4N M4CP M4CN MPC1, reset buffer RBE RB1 RB2 RBU RBIP
      - well on VDD
 
-Each input device is split into two halves, and each half has a well of its own that is its input node (AP, AN, BP or BN), with its tap under the device. Each pair is placed on a common centroid (AP AN AN AP, BP BN BN BP). The dummies at both ends of the row are in wells on VDD with every terminal on VDD, so that LVS drops them. The drawn input wells are 3.9 um x 6.78 um each (26.4 um², perimeter 21.4 um), two on each input node.
+Each input device is split into two halves, and each half has a well of its own that is its input node (AP, AN, BP or BN), with its tap under the device. Each pair is placed on a common centroid (AP AN AN AP, BP BN BN BP). The dummies at both ends of the row are in wells on VDD with every terminal on VDD, so that LVS drops them. The drawn input wells are 3.9 um x 6.78 um each (26.4 um², perimeter 21.4 um), two on each input node. The drain cascodes MCP and MCN stand outside the dummies at the two ends of the row, mirrored about its middle, each in a well on its own source (DP or DN), so that every input device still has an input device or a dummy on both sides.
 
-Every source, drain and gate is taken on a Metal2 strap to its net's Metal3 track, drains and sources in a channel under the row and gates in a channel above it. The rows end at the right edge of the resistors, where the tracks meet Metal4 trunks, one for each net, and every port of the core is labelled on its trunk. The high-impedance nets (AP, AN, BP, BN, the four gates, VGB and the CMFB reference) run between VSS shields, both as tracks and as trunks, so that they couple to ground and not to each other or to the outputs.
+The leakers are 100 um long, so they are placed two to a row, and each gate has a row of its own above the input row. A row of two, with its well, reaches 1.9 um beyond the left edge of the resistors.
+
+Every source, drain and gate is taken on a Metal2 strap to its net's Metal3 track, drains and sources in a channel under the row and gates in a channel above it. The rows end at the right edge of the resistors, where the tracks meet Metal4 trunks, one for each net, and every port of the core is labelled on its trunk. The high-impedance nets (AP, AN, BP, BN, the four gates, VGB, the gate-reset level VGR and the CMFB reference) run between VSS shields, both as tracks and as trunks, so that they couple to ground and not to each other or to the outputs. The gate resets and RT2 sit at the right end of row 2, so that VGR is one shielded track of 53 um, most of it among the trunks, and a trunk of 0.8 um.
 
 Results
 -------
@@ -56,7 +58,7 @@ From `signoff run signoff/core.toml` on this machine (not in CI):
      - slow
      - fast
    * - size
-     - 229.3 um x 266.3 um (61,076 um²)
+     - 236.5 um x 298.7 um (70,667 um²)
      -
      -
    * - DRC (kit's KLayout deck)
@@ -64,15 +66,40 @@ From `signoff run signoff/core.toml` on this machine (not in CI):
      -
      -
    * - LVS
-     - match
+     - match (88 devices, 46 nets)
      -
      -
    * - open-loop DC gain (dB, row core_gain, at least 45)
-     - 58.27
-     - 59.06
-     - 49.22
+     - 59.78
+     - 60.66
+     - 49.98
+   * - the same with the core's schematic (dB)
+     - 61.79
+     - 63.47
+     - 47.32
 
-The whole configuration runs in about 35 s. The gain bench (benches/core_gain.sp) feeds the core alone from 0.1 uA sinks and resistive dividers for VCM and VGB, closes its common-mode loop through the sense inputs and holds the gate resets closed, so that the figure is the bulk-driven DC gain.
+The schematic figures are from `signoff sim signoff/core.toml core_gain --schematic` at each corner. The whole configuration runs in 20 s to 35 s, and its layout fault is caught by LVS. The gain bench (benches/core_gain.sp) feeds the core alone from 0.1 uA sinks and resistive dividers for VCM, VGB and VGR0, closes its common-mode loop through the sense inputs and holds the gate resets closed, so that the reset buffer holds the gates at VGR0 and the figure is the bulk-driven DC gain.
+
+The coupling capacitances below are summed from the extracted netlist of the same run (build/signoff/core/netlists/core.spice). No other net couples more than 0.45 fF to a gate, to VGR or to an input well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - net
+     - to VSS (fF)
+     - largest other couplings (fF)
+   * - GAP GAN GBP GBN
+     - 138.7 to 141.3
+     - VGB 23.3 to 24.0 (in the leakers), own input well 2.34, S1 or S2 up to 0.64, DP or DN 0.56
+   * - VGR
+     - 17.2
+     - each gate 0.22
+   * - AP AN BP BN
+     - 23.5 to 31.2
+     - own gate 2.34, S1 or S2 and DP or DN up to 1.05
+
+The coupling to VGB is drawn in the 100 um leakers, alongside their own gate capacitance to their wells on VGB, and it is the same on all four gates within 0.7 fF. DP and DN reach the gates only inside the input devices, 0.56 fF on each gate.
 
 Rule script
 -----------
