@@ -38,7 +38,7 @@ The CMFB sense and reference resistors fill the lower part of the core. Each is 
      - MB2 MBC1 M4P M4N M4CP M4CN MPC1, reset buffer RBE RB1 RB2 RBU RBIP
      - well on VDD
 
-Each input device is split into two halves, and each half has a well of its own that is its input node (AP, AN, BP or BN), with its tap under the device. Each pair is placed on a common centroid (AP AN AN AP, BP BN BN BP). The dummies at both ends of the row are in wells on VDD with every terminal on VDD, so that LVS drops them. The drawn input wells are 3.9 um x 6.78 um each (26.4 um², perimeter 21.4 um), two on each input node. The drain cascodes MCP and MCN stand outside the dummies at the two ends of the row, mirrored about its middle, each in a well on its own source (DP or DN), so that every input device still has an input device or a dummy on both sides.
+Each input device is split into two halves, and each half has a well of its own that is its input node (AP, AN, BP or BN), with its tap under the device. Each pair is placed on a common centroid (AP AN AN AP, BP BN BN BP). The dummies at both ends of the row are in wells on VDD with every terminal on VDD, so that LVS drops them. The drawn input wells are 3.9 um x 6.78 um each (26.4 um², perimeter 21.4 um), two on each input node. The drain cascodes MCP and MCN stand outside the dummies at the two ends of the row, symmetric about its middle, each in a well on its own source (DP or DN), so that every input device has an input device or a dummy on both sides.
 
 The leakers are 100 um long, so they are placed two to a row, and each gate has a row of its own above the input row. A row of two, with its well, reaches 1.9 um beyond the left edge of the resistors.
 
