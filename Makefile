@@ -12,13 +12,13 @@ include mk/layout.mk
 all: seq
 
 # main job: the whole front end at the typical corner
-typical: seq
+typical: seq layout extract
 	$(SIGNOFF) sim signoff/wimqfg.toml ecg --corner tt
 
-signoff: seq layout
+signoff: seq layout extract
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: seq layout
+test: seq layout extract
 	@tclsh tests/run.tcl $(CONFIGS)
 
 clean:

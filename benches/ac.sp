@@ -66,10 +66,9 @@ foreach emg 0 1
   let op_{$mode}_gap_v = v(xdut.gap)
   let op_{$mode}_gbp_v = v(xdut.gbp)
   let op_{$mode}_o1p_v = v(xdut.o1p)
-  let op_{$mode}_cmc_v = v(xdut.xcore.cmc)
   let op_{$mode}_idd_ua = -i(vdd) * 1e6
   print op_{$mode}_vcm_v op_{$mode}_outcm_v op_{$mode}_ap_v op_{$mode}_bp_v op_{$mode}_gap_v op_{$mode}_gbp_v
-  print op_{$mode}_o1p_v op_{$mode}_cmc_v op_{$mode}_idd_ua
+  print op_{$mode}_o1p_v op_{$mode}_idd_ua
 
   * reltol 1e-2 can settle on a false operating point, so a state that fails this check gives no figure
   let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)

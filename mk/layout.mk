@@ -29,3 +29,20 @@ rules-layout: $(LAYOUT_BUILD)/core.gds
 layout-plot: $(LAYOUT_BUILD)/core.gds
 	mkdir -p doc/plots
 	PDK_ROOT='$(PDK_ROOT)' klayout -zz -r layout/plot.py -rd gds=$(LAYOUT_BUILD)/core.gds -rd png=doc/plots/core_layout.png
+
+# the extracted core for the channel's benches: Magic's extraction through signoff, then reduced for speed
+# (resistor units merged into their chains, unconnected metal removed, small couplings away from the
+# high-impedance nets taken to ground), because the raw netlist made a transient 25 times slower
+SIGNOFF ?= signoff
+CORE_KEPT := AP AN BP BN GAP GAN GBP GBN O1P O1N OUTP OUTN xfdda_vgr
+.PHONY: extract
+extract: build/extracted/core_reduced.spice
+
+build/extracted/core_reduced.spice: $(LAYOUT_BUILD)/core.gds tcl/extract/reduce.tcl mk/layout.mk ip/core.spice ip/fdda.spice ip/cmfb.spice
+	@rm -f $@
+	$(SIGNOFF) extract signoff/core.toml core
+	$(TCLSH) tcl/extract/reduce.tcl build/extracted/core.spice $@ $(CORE_KEPT)
+
+.PHONY: test-extract
+test-extract:
+	$(TCLSH) tests/extract/all.tcl

@@ -13,6 +13,6 @@ measure-cases:
 	$(TCLSH) $(MEASURE_ROOT)/tests/cases/measure/generate.tcl
 
 # outside CI: the shortest bench of every block once at each crossing, ac for the channel and wakeup for the sequencer
-crossings: seq
+crossings: seq extract
 	$(TCLSH) $(MEASURE_ROOT)/tcl/crossings/crossings.tcl $(CROSSINGS_CONFIG) build/crossings doc/crossings.rst \
 	  '$(CROSSINGS_CORNERS)' $(CROSSINGS_BENCHES)

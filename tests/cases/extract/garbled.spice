@@ -1,0 +1,3 @@
+.subckt cell VSS A
+Cw0 A VSS 1e-15 extra
+.ends
