@@ -14,7 +14,7 @@ SEQ_LIBERTY    = $(SEQ_KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V
 SEQ_CELLS      = $(SEQ_KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQ_SPICEINIT  = $(SEQ_KIT)/libs.tech/ngspice/.spiceinit
 SEQ_COUNTS     = N_BIAS=$(N_BIAS) N_GATE=$(N_GATE) N_FS=$(N_FS)
-SEQ_RTL       := rtl/seq_aon.sv rtl/seq_count.sv rtl/seq.sv
+SEQ_RTL       := rtl/seq_clamp.sv rtl/seq_aon.sv rtl/seq_count.sv rtl/seq.sv
 SEQ_NETLISTS  := $(SEQ_BUILD)/seq_aon.spice $(SEQ_BUILD)/seq_count.spice
 SEQ_TRAN      := $(SEQ_BUILD)/tran
 

@@ -5,10 +5,8 @@ module seq #(parameter int N_BIAS = 4, N_GATE = 2, N_FS = 4) (
   output logic clk_g,
   output logic rst_n,
   output logic bias_en,
-  output logic bias_en_b,
   output logic mode_bias,
   output logic fs_gate,
-  output logic fs_gate_b,
   output logic fs,
   output logic fs_b,
   output logic ready
@@ -19,23 +17,27 @@ module seq #(parameter int N_BIAS = 4, N_GATE = 2, N_FS = 4) (
   logic ready_c;
   logic mode_bias_c;
 
-  seq_aon u_aon (
+  seq_clamp u_clamp (
     .clk,
     .pd,
+    .rst_n,
     .fs_gate_c,
     .fs_c,
     .ready_c,
     .mode_bias_c,
     .clk_g,
-    .rst_n,
     .bias_en,
-    .bias_en_b,
-    .mode_bias,
     .fs_gate,
-    .fs_gate_b,
     .fs,
     .fs_b,
-    .ready
+    .ready,
+    .mode_bias
+  );
+
+  seq_aon u_aon (
+    .clk_g,
+    .bias_en,
+    .rst_n
   );
 
   seq_count #(.N_BIAS(N_BIAS), .N_GATE(N_GATE), .N_FS(N_FS)) u_count (

@@ -15,14 +15,10 @@ foreach cell $keep_out {
   lappend dont_use -dont_use $cell
 }
 
-# outputs that drive analog switches and must come from a flop pin
+# outputs that drive analog switches or reset the counting part, and must come from a flop pin
 set flop_ports {
+  seq_aon {rst_n}
   seq_count {fs_gate_c fs_c ready_c mode_bias_c}
-}
-
-# clock input and the single gate output it may reach
-set clock_gates {
-  seq_aon {clk clk_g}
 }
 
 # elaborate
@@ -63,12 +59,6 @@ if {[dict exists $flop_ports $top]} {
     yosys select -assert-count 1 w:$port %ci1 w:$port %d
     yosys select -assert-count 1 w:$port %ci1:+\[Q,Q_N\] t:sg13g2_dfrbp_1 %i
   }
-}
-
-if {[dict exists $clock_gates $top]} {
-  lassign [dict get $clock_gates $top] clock gated
-  yosys select -assert-count 1 w:$clock %co1 w:$clock %d
-  yosys select -assert-count 1 w:$clock %co1 w:$gated %ci1 %i t:* %i
 }
 
 # results

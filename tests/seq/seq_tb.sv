@@ -19,8 +19,8 @@ module seq_tb;
   logic pd;
   logic mode = 1'b0;
 
-  wire clk_g, rst_n, bias_en, bias_en_b, mode_bias;
-  wire fs_gate, fs_gate_b, fs, fs_b, ready;
+  wire clk_g, rst_n, bias_en, mode_bias;
+  wire fs_gate, fs, fs_b, ready;
 
   seq #(.N_BIAS(N_BIAS), .N_GATE(N_GATE), .N_FS(N_FS)) dut (.*);
 
@@ -54,9 +54,9 @@ module seq_tb;
   endtask
 
   task automatic check_known();
-    logic [9:0] outputs;
+    logic [7:0] outputs;
     logic [3:0] inner;
-    outputs = {clk_g, rst_n, bias_en, bias_en_b, mode_bias, fs_gate, fs_gate_b, fs, fs_b, ready};
+    outputs = {clk_g, rst_n, bias_en, mode_bias, fs_gate, fs, fs_b, ready};
     inner   = {dut.fs_gate_c, dut.fs_c, dut.ready_c, dut.mode_bias_c};
     checks++;
     foreach (outputs[bit_index])
@@ -71,14 +71,13 @@ module seq_tb;
   endtask
 
   task automatic check_complements();
-    check(fs_gate_b === ~fs_gate && fs_b === ~fs && bias_en_b === ~bias_en,
-          "complement outputs disagree");
+    check(fs_b === ~fs, "fs_b is not the complement of fs");
   endtask
 
-  // power-down values, seq_count contents ignored
+  // power-down values with the gate resets open, seq_count contents ignored
   task automatic check_held(input string where);
-    check({fs_gate, fs, ready, mode_bias} === 4'b1100, {"clamps not applied ", where});
-    check({bias_en, bias_en_b} === 2'b01, {"bias enable not cleared ", where});
+    check({fs_gate, fs, ready, mode_bias} === 4'b0100, {"clamps not applied ", where});
+    check(bias_en === 1'b0, {"bias enable not cleared ", where});
     check(clk_g === 1'b0 && rst_n === 1'b0, {"clock or reset not held ", where});
     check_complements();
     check_known();
@@ -250,8 +249,8 @@ module seq_tb;
     if (mode)
       schedule_mode_change(2, 1'b1);
     #1;
-    check(bias_en === 1'b1 && bias_en_b === 1'b0, "bias_en not set at once");
-    check({fs_gate, fs, ready, mode_bias} === 4'b1100, "clamps released before rst_n");
+    check(bias_en === 1'b1, "bias_en not set at once");
+    check({fs_gate, fs, ready, mode_bias} === 4'b1100, "gate resets not closed at pd release, or clamps released before rst_n");
     check_known();
   endtask
 
