@@ -99,5 +99,7 @@ XW15 FS VSS cparasitic c=20f
 XW16 FSB VSS cparasitic c=20f
 XW17 READY VSS cparasitic c=10f
 XW18 CLKN VSS cparasitic c=5f
+* clock pin wire; without it the clock edges into the clock gate stopped ngspice with a timestep too small
+XW19 CLK VSS cparasitic c=10f
 
 .ends afe

@@ -49,6 +49,7 @@ set rules [list \
   fs_edge             edge [expr {3 + $n_bias + $n_gate}] \
   ready_edge          edge [expr {3 + $settled}] \
   t_ready_us          show {} \
+  fs_gate_close_us    below 1 \
   drop_edge           edge 3 \
   fs_gate_up_edge     edge 3 \
   mode_bias_edge      edge 4 \
@@ -59,7 +60,7 @@ set rules [list \
   vddl_up_periods     below 1 \
   clk_g_pd_fraction   below 0.1 \
   ready_pd_fraction   below 0.1 \
-  fs_gate_pd_fraction above 0.9 \
+  fs_gate_pd_fraction below 0.1 \
   idd_pd_na           show {} \
   idd_ready_na        show {} \
 ]
@@ -85,10 +86,6 @@ foreach {name rule limit} $rules {
     below {
       set good [expr {$value < $limit}]
       set want "below $limit"
-    }
-    above {
-      set good [expr {$value > $limit}]
-      set want "above $limit"
     }
     show {
       puts [format "%-20s %s" $name $shown]

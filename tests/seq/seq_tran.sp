@@ -1,29 +1,43 @@
-wimqfg wake-up sequencer on kit transistors, typical corner
+wimqfg wake-up sequencer on kit transistors with its always-on gates and header, typical corner
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/seq/seq_aon.spice
 .include build/seq/seq_count.spice
+.include ip/afe.spice
+
+* the channel as a load on the sequencer's nets, in place of the analog blocks
+.subckt chan VDD VSS INP INN IREF MODE_BIAS BIAS_EN FSG FS FSB OUTP OUTN RETP RETN
+CBIAS_EN BIAS_EN VSS 15f
+CMODE_BIAS MODE_BIAS VSS 5f
+* four long gate resets
+CFSG FSG VSS 90f
+CFS FS VSS 5f
+CFSB FSB VSS 10f
+COUTP OUTP VSS 2p
+COUTN OUTN VSS 2p
+RINP INP VSS 1meg
+RINN INN VSS 1meg
+RIREF IREF VSS 1meg
+.ends chan
 
 .param vsupply = 0.9
 .param vmid    = {vsupply / 2}
 .param period  = {1 / 32768}
-.param edge    = 10n
+.param edge    = {period / 2048}
 .param t_wake  = 100u
 .param t_mode  = 800u
 
 .temp 27
 * trtol=1 and chgtol keep the PSP devices past the VDDL and reset edges
-.option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
+.option method=gear reltol=1e-4 chgtol=1e-16 trtol=1 gmin=1e-14
 
-* supplies
 VDD vdd 0 {vsupply}
-* 4 um header, VDDL back within 10 ns
-XHEADER vddl pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-* 1 pF of switched-domain decoupling
-CVDDL vddl 0 1p
 
-* pins through 1 kohm
+* pins through 1 kohm; period and edges are powers of two in seconds, because edges that are not exact in binary
+* can land a hair from another breakpoint and stop ngspice with a timestep too small
 VCLK clk_source 0 PULSE(0 {vsupply} {period / 2} {edge} {edge} {period / 2 - edge} {period})
 RCLK clk_source clk 1k
 VPD pd_source 0 PWL(0 {vsupply} {t_wake} {vsupply} {t_wake + edge} 0)
@@ -31,21 +45,7 @@ RPD pd_source pd 1k
 VMODE mode_source 0 PWL(0 0 {t_mode} 0 {t_mode + edge} {vsupply})
 RMODE mode_source mode 1k
 
-* sequencer
-XAON clk pd fs_gate_c fs_c ready_c mode_bias_c clk_g rst_n bias_en bias_en_b
-+ mode_bias fs_gate fs_gate_b fs fs_b ready vdd 0 seq_aon
-XCOUNT clk_g rst_n mode fs_gate_c fs_c ready_c mode_bias_c vddl 0 seq_count
-
-* output loads
-CCLK_G clk_g 0 10f
-CRST_N rst_n 0 10f
-CBIAS_EN bias_en 0 10f
-CBIAS_EN_B bias_en_b 0 10f
-CMODE_BIAS mode_bias 0 10f
-CFS_GATE fs_gate 0 10f
-CFS_GATE_B fs_gate_b 0 10f
-CFS fs 0 10f
-CFS_B fs_b 0 10f
+XAFE vdd 0 inp inn iref clk mode pd outp outn ready afe
 CREADY ready 0 10f
 
 * edges are counted from the first clk rise after an event, which is edge 1
@@ -56,11 +56,13 @@ CREADY ready 0 10f
 .meas tran t_mode_first WHEN v(clk)={vmid} RISE=1 TD={t_mode}
 
 * wake-up
-.meas tran t_rst_n WHEN v(rst_n)={vmid} RISE=1
-.meas tran t_fs_gate WHEN v(fs_gate)={vmid} FALL=1
-.meas tran t_fs WHEN v(fs)={vmid} FALL=1
+.meas tran t_fs_gate_close WHEN v(xafe.fs_gate)={vmid} RISE=1
+.meas tran t_rst_n WHEN v(xafe.rstn)={vmid} RISE=1
+.meas tran t_fs_gate WHEN v(xafe.fs_gate)={vmid} FALL=1
+.meas tran t_fs WHEN v(xafe.fs)={vmid} FALL=1
 .meas tran t_ready WHEN v(ready)={vmid} RISE=1
 .meas tran t_ready_us PARAM='(t_ready - t_pd) * 1e6'
+.meas tran fs_gate_close_us PARAM='(t_fs_gate_close - t_pd) * 1e6'
 .meas tran rst_n_edge PARAM='1 + (t_rst_n - t_first) / t_clk'
 .meas tran fs_gate_edge PARAM='1 + (t_fs_gate - t_first) / t_clk'
 .meas tran fs_edge PARAM='1 + (t_fs - t_first) / t_clk'
@@ -68,8 +70,8 @@ CREADY ready 0 10f
 
 * mode change after ready
 .meas tran t_drop WHEN v(ready)={vmid} FALL=1
-.meas tran t_fs_gate_up WHEN v(fs_gate)={vmid} RISE=1
-.meas tran t_mode_bias WHEN v(mode_bias)={vmid} RISE=1
+.meas tran t_fs_gate_up WHEN v(xafe.fs_gate)={vmid} RISE=2
+.meas tran t_mode_bias WHEN v(xafe.mode_bias)={vmid} RISE=1
 .meas tran t_return WHEN v(ready)={vmid} RISE=2
 .meas tran drop_edge PARAM='1 + (t_drop - t_mode_first) / t_clk'
 .meas tran fs_gate_up_edge PARAM='1 + (t_fs_gate_up - t_mode_first) / t_clk'
@@ -78,11 +80,11 @@ CREADY ready 0 10f
 .meas tran t_return_us PARAM='(t_return - t_mode_pin) * 1e6'
 
 * power-down
-.meas tran vddl_pd FIND v(vddl) AT={t_wake - 1u}
-.meas tran t_vddl_up WHEN v(vddl)={0.9 * vsupply} RISE=1
-.meas tran clk_g_pd MAX v(clk_g) FROM=1u TO={t_wake - 1u}
+.meas tran vddl_pd FIND v(xafe.vddl) AT={t_wake - 1u}
+.meas tran t_vddl_up WHEN v(xafe.vddl)={0.9 * vsupply} RISE=1
+.meas tran clk_g_pd MAX v(xafe.clkg) FROM=1u TO={t_wake - 1u}
 .meas tran ready_pd MAX v(ready) FROM=1u TO={t_wake - 1u}
-.meas tran fs_gate_pd MIN v(fs_gate) FROM=1u TO={t_wake - 1u}
+.meas tran fs_gate_pd MAX v(xafe.fs_gate) FROM=1u TO={t_wake - 1u}
 .meas tran idd_pd AVG i(VDD) FROM=10u TO={t_wake - 1u}
 .meas tran idd_ready AVG i(VDD) FROM={t_mode - 50u} TO={t_mode - 1u}
 .meas tran vddl_pd_mv PARAM='vddl_pd * 1e3'
