@@ -36,11 +36,12 @@ cln outn 0 2p
 cready ready 0 10f
 
 * the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge
-.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-16 trtol=1
+.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-16 trtol=1 gmin=1e-14
 .save v(vdd) v(ready) v(outp) v(outn) v(sp) v(sn)
 .tran 1u 55m
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

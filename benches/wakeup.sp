@@ -33,7 +33,7 @@ clp outp 0 2p
 cln outn 0 2p
 cready ready 0 10f
 
-* reference channel, awake from its operating point on a supply of its own
+* reference channel on a supply of its own, solved at its operating point before the transient
 vddr vddr 0 {vdd}
 irefr 0 irefr 100n
 rirefr irefr 0 1g
@@ -54,29 +54,57 @@ clnr routn 0 2p
 .nodeset v(xref.gap)={0.11*vdd+0.1} v(xref.gan)={0.11*vdd+0.1} v(xref.gbp)={0.11*vdd+0.1} v(xref.gbn)={0.11*vdd+0.1}
 
 * the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge
-.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-16 trtol=1
-.save v(vdd) v(pd) v(ready) v(outp) v(outn) v(routp) v(routn)
+.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-16 trtol=1 gmin=1e-14
+.save v(vdd) v(pd) v(ready) v(outp) v(outn) v(routp) v(routn) v(vddr) v(xref.vcm) v(xref.ap) v(xref.bp)
 .tran 1u {t_pd+2.6m}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* both instances get the same 2.5 mV input-pair offset (3.5 sigma of the pair) and unequal P and N resets, so that
-* the fast-settle network has a differential error to store and the 10 mV test can fail
+* both instances get the same deliberate 10 mV offset on one input device, far beyond mismatch, so that the settled
+* differential output lies tens of millivolts from zero and a dead output fails the 10 mV test, and unequal P and N
+* resets, so that the fast-settle network has a differential error to store; the offset adds to any drawn mismatch
 foreach inst n.xdut.xch n.xref
-  alter @{$inst}.xcore.xfdda.xm1pa.nsg13_lv_pmos[delvto] = 2.5m
-  alter @{$inst}.xcore.xfdda.xm1pb.nsg13_lv_pmos[delvto] = 2.5m
+  let delvto = @{$inst}.xcore.xfdda.xm1pa.nsg13_lv_pmos[delvto] + 10m
+  alter @{$inst}.xcore.xfdda.xm1pa.nsg13_lv_pmos[delvto] = $&delvto
+  let delvto = @{$inst}.xcore.xfdda.xm1pb.nsg13_lv_pmos[delvto] + 10m
+  alter @{$inst}.xcore.xfdda.xm1pb.nsg13_lv_pmos[delvto] = $&delvto
   alter @{$inst}.xcore.xfdda.xrap.nsg13_lv_nmos[w] = 0.3u
   alter @{$inst}.xfb.xsbp.nsg13_lv_pmos[w] = 3u
 end
+
+* settled reference: the operating point at the channel benches' tolerance, because at 1e-4 and gmin 1e-14 it does
+* not converge, checked for a false solution as they are
+option reltol=1e-2
+op
+let vod_ref_settled_mv = (v(routp) - v(routn)) * 1e3
+let ref_outcm_v = (v(routp) + v(routn)) / 2
+print vod_ref_settled_mv ref_outcm_v
+let sane = (abs(v(xref.vcm) - v(vddr) / 2) lt 0.03) & (abs(ref_outcm_v - v(xref.vcm)) lt 0.05)
+let sane = sane & (v(xref.ap) gt 0.1) & (v(xref.bp) gt 0.1) & (v(xref.bp) lt v(vddr))
+set reference = $&vod_ref_settled_mv
+set plausible = $&sane
+
+* the reference is switched off for the transient, every source of it, since a dead channel with its enable and
+* fast-settle inputs still driven stopped the transient's operating point at 0 C
+option reltol=1e-4
+alter @vddr[dc] = 0
+alter @irefr[dc] = 0
+alter @venr[dc] = 0
+alter @vfsbr[dc] = 0
 run
 let vod = v(outp) - v(outn)
-let vodref = v(routp) - v(routn)
+let vodref = vod * 0 + $reference / 1e3
 let vocm = (v(outp) + v(outn)) / 2
 let pd = v(pd)
 let ready = v(ready)
 let vdd = v(vdd)
-wrdata wakeup.dat pd ready vod vodref vocm vdd
+if $plausible = 1
+  wrdata wakeup.dat pd ready vod vodref vocm vdd
+else
+  echo "the reference's operating point is not plausible, so wakeup.dat is not written"
+end
 .endc
 .end
