@@ -4,6 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/seq.mk
 include mk/measure.mk
+include mk/wakeup.mk
 
 .PHONY: all typical signoff test clean
 

@@ -8,7 +8,7 @@ XRK VDD VDD_CLAMP Rparasitic r=1
 XRC VDD VDD_CHAN Rparasitic r=1
 
 * logic supply header, open in power-down; 0.5u long for 0.6 nA off at 70 C, 4u wide to bring VDDL back within
-* about 10 ns
+* about 20 ns
 XHDR VDDL PD VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * sequencer: synchroniser on VDD, counting part on VDDL
