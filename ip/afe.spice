@@ -2,7 +2,8 @@
 
 .subckt afe VDD VSS INP INN IREF CLK MODE PD OUTP OUTN READY
 
-* supply straps of the always-on synchroniser, the always-on gates and the channel, 1 ohm each
+* supply straps of the always-on synchroniser, the always-on gates and the channel, 1 ohm of metal each, whose
+* currents the supply bench measures as paths of their own
 XRS VDD VDD_SYNC Rparasitic r=1
 XRK VDD VDD_CLAMP Rparasitic r=1
 XRC VDD VDD_CHAN Rparasitic r=1
