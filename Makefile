@@ -6,6 +6,7 @@ include mk/seq.mk
 include mk/measure.mk
 include mk/device.mk
 include mk/layout.mk
+include mk/wakeup.mk
 
 .PHONY: all typical signoff test clean
 
