@@ -63,15 +63,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* both instances get the same deliberate 10 mV offset on one input device, far beyond mismatch, so that the settled
-* differential output lies tens of millivolts from zero and a dead output fails the 10 mV test, and unequal P and N
-* resets, so that the fast-settle network has a differential error to store; the offset adds to any drawn mismatch
+* both instances get a B-side fast-settle switch ten times wider on the P side than on the N side, whose gate
+* current and junctions shift the P-side B node, so that the settled differential output lies far from zero and a
+* dead output fails the 10 mV test; the devices inside the drawn core cannot be altered by name
 foreach inst n.xdut.xch n.xref
-  let delvto = @{$inst}.xcore.xfdda.xm1pa.nsg13_lv_pmos[delvto] + 10m
-  alter @{$inst}.xcore.xfdda.xm1pa.nsg13_lv_pmos[delvto] = $&delvto
-  let delvto = @{$inst}.xcore.xfdda.xm1pb.nsg13_lv_pmos[delvto] + 10m
-  alter @{$inst}.xcore.xfdda.xm1pb.nsg13_lv_pmos[delvto] = $&delvto
-  alter @{$inst}.xcore.xfdda.xrap.nsg13_lv_nmos[w] = 0.3u
   alter @{$inst}.xfb.xsbp.nsg13_lv_pmos[w] = 3u
 end
 

@@ -1,7 +1,7 @@
 wimqfg datasheet
 ================
 
-wimqfg is one channel of a biopotential front end for ECG and EMG on IHP SG13G2. It takes two electrodes through on-chip input capacitors, amplifies their difference by 40 dB and drives a fully differential output at VDD/2 into a 2 pF ADC sampling load. It runs from 0.8 to 1.0 V at 0 to 70 C, draws its bias from a 100 nA reference current, and powers down to leakage between recordings. This revision is the first transistor-level cut; every figure below comes from simulation of the schematics with estimated wire loads, and none from a layout or from the model, which do not exist yet.
+wimqfg is one channel of a biopotential front end for ECG and EMG on IHP SG13G2. It takes two electrodes through on-chip input capacitors, amplifies their difference by 40 dB and drives a fully differential output at VDD/2 into a 2 pF ADC sampling load. It runs from 0.8 to 1.0 V at 0 to 70 C, draws its bias from a 100 nA reference current, and powers down to leakage between recordings. The core (the amplifier with its common-mode feedback) is drawn; every figure below comes from ngspice with the core's extracted netlist and the other blocks as schematics with estimated wire loads, and none from the real-number model, which does not exist yet.
 
 Pins
 ----
@@ -40,15 +40,17 @@ Pins
 Operation
 ---------
 
-The amplifier is a two-stage fully differential difference amplifier. Its output is A[(AP - AN) - (BP - BN)]. Pair 1 takes the electrodes through Cin on the wells of its input devices (AP, AN), and pair 2 takes the outputs through the divider Cf (0.6 pF, output to B) and C2 (60.6 pF, B to VSS) on its wells (BP, BN). Each input device is two 5u/2u PMOS halves in wells of their own, and a 10 pF capacitor Cq couples each well to its device's gate, which a pair of long PMOS leakers biases to VGB (0.11 VDD). Pseudo-resistors tie the A nodes to VCM and the B nodes to their outputs, so the DC gain is one and the electrode offset is blocked. The passband gain is (Cf + C2)/Cf, set 2 % above 100 to make up for the loop gain at 20 Hz.
+The amplifier is a two-stage fully differential difference amplifier. Its output is A[(AP - AN) - (BP - BN)]. Pair 1 takes the electrodes through Cin (61.2 pF) on the wells of its input devices (AP, AN), and pair 2 takes the outputs through the divider Cf (0.6 pF, output to B) and C2 (60.6 pF, B to VSS) on its wells (BP, BN). Each input device is two 5u/2u PMOS halves in wells of their own, and an 80 pF capacitor Cq couples each well to its device's gate. A pair of 1u/100u PMOS leakers holds each gate near VGB (0.10 VDD) and carries the gate's own tunnelling current, 4 pA at 27 C and 15 pA at 70 C on the fast corner. The input drains are cascoded on VGB, so that they sit within about 50 mV of their wells and the drain junctions leak almost nothing into them. Pseudo-resistors tie the A nodes to VCM and the B nodes to their outputs, so the DC gain is one and the electrode offset is blocked. The B-side pseudo-resistors (0.15u/800u) have their gates on VPR, which a device of their kind sets from VCM, so they are held off by the same margin at every corner and the lower corner stays below 1 Hz. The passband gain is (Cf + C2)/Cf, set 2 % above 100 to make up for the loop gain at 20 Hz.
 
-The first stage runs 1 uA per pair into NMOS loads split between a fixed half and a half trimmed by the common-mode feedback. The second stage is an NMOS common-source stage with NMOS and PMOS cascodes, 0.8 uA per side, compensated by 18 pF Miller capacitors with rhigh nulling resistors. The CMFB senses the output common mode through 32 Mohm rhigh resistors divided to 0.385 of it, compares it with the same fraction of VCM in a PMOS pair, and drives the trim half of the first-stage loads. The sense inputs are core ports of their own (SNP, SNN), joined to the outputs outside the core, so that the common-mode loop can be opened at the outputs.
+The first stage runs 1 uA per pair into NMOS loads split between a fixed half and a half trimmed by the common-mode feedback. The second stage is an NMOS common-source stage with NMOS and PMOS cascodes, 0.8 uA per side, compensated by 18 pF Miller capacitors with rhigh nulling resistors. The CMFB senses the output common mode through 32 Mohm rhigh resistors divided to 0.385 of it, with 0.4 pF and 1.27 pF sense capacitors at the same ratio, compares it with the same fraction of VCM in a PMOS pair, and drives the trim half of the first-stage loads. The sense inputs are core ports of their own (SNP, SNN), joined to the outputs outside the core, so that the common-mode loop can be opened at the outputs.
 
-The bias bank mirrors IREF into IB1, IB2 and IB3 with one 0.1 uA unit each in ECG mode and three in EMG mode. VCM is VDD/2 from a rhigh divider (0.5 Mohm at VCM), and VGB is 0.11 VDD from another. Both dividers are switched off in power-down.
+Each gate has an NMOS reset (0.15u/4u) to a node VGR. While FS_GATE is high, a small buffer drives VGR to VGR0 (0.22 VDD, near the level that the gates hold); when FS_GATE falls the buffer switches off and VGR floats, so that an open reset has almost no voltage across it.
 
-The sequencer has an always-on part on VDD (seq_aon: the PD-release synchroniser, the clock gate and the clamps) and a counting part on VDDL (seq_count), a header-switched supply that PD opens. Both are synthesised from SystemVerilog to the kit's standard cells and simulated on the cells' transistors.
+The bias bank mirrors IREF into IB1, IB2 and IB3 with one 0.1 uA unit each in ECG mode and three in EMG mode. Each unit is cascoded so that its drain sits at the level of the reference stack, which holds every bias current within 3 % of 0.1 uA at the three corners. VCM is VDD/2 from a rhigh divider (0.5 Mohm at VCM), and VGB and VGR0 come from another. Both dividers and VPR are switched off in power-down.
 
-.. list-table:: Wake-up sequence (counts of CLK edges, first cut)
+The sequencer has an always-on part on VDD and a counting part on VDDL (seq_count), a header-switched supply that PD opens. Of the always-on part only the PD-release synchroniser (seq_aon) is synthesised to the kit's standard cells; the clock gate, the bias enable and the clamps of FS_GATE, FS, READY and MODE_BIAS are long-channel transistors in the front end, whose RTL model (seq_clamp) serves the testbench. Every part is simulated on its transistors.
+
+.. list-table:: Wake-up sequence (counts of CLK edges)
    :header-rows: 1
 
    * - step
@@ -56,10 +58,10 @@ The sequencer has an always-on part on VDD (seq_aon: the PD-release synchroniser
      - outputs
    * - power-down
      - held
-     - BIAS_EN 0, FS_GATE 1, FS 1, READY 0, outputs clamped to VSS
+     - BIAS_EN 0, FS_GATE 0, FS 1, READY 0, outputs clamped to VSS
    * - synchronise PD release
      - 2
-     - BIAS_EN 1
+     - BIAS_EN 1, FS_GATE 1
    * - bias and CMFB settle
      - 8
      - FS_GATE 1, FS 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the faults found are kept below with the test or run that covers each one and what the first transistor-level cut showed. A second set of cases (C1 to C5) was found later by reading the plan. Figures are from the signoff benches on the schematic (no layout yet) at the corner named; the full set of figures is in the README and the datasheet.
+The plan was reviewed before design work, and the faults found are kept below with the test or run that covers each one and what the first transistor-level cut showed. A second set of cases (C1 to C5) was found later by reading the plan, and a review of the first transistor cut found F1 to F10. The result column of the plan review gives what the first cut showed; the last table gives the present design, whose core is drawn and whose benches run on its extraction. The full set of figures is in the README and the datasheet.
 
 Findings of the plan review
 ---------------------------
@@ -114,3 +114,68 @@ Cases found later by reading the plan
      - Waking in EMG mode, or a MODE change before READY, is undefined.
      - In every awake step the synchronised MODE is compared with MODE_BIAS and a difference restarts settling before READY can rise; BIAS loads MODE.
      - Fixed in the RTL and checked by the RTL testbench in every step; the logic bench around the model is not built yet.
+
+Findings of the first-cut review
+--------------------------------
+
+Each finding was shown by a run on the first cut. The runs named below are on the present design: ``signoff sim signoff/wimqfg.toml BENCH`` with the drawn core's reduced extraction unless the schematic is named, ``make device`` and ``make floor`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 22 20 26
+
+   * - #
+     - failing case
+     - fix
+     - test or run
+     - result
+   * - F1
+     - Input noise 57, 103 and 182 uVrms at slow, tt and fast: the gates' tunnelling current on 10 pF and the bulk-driven regime below the gate corner, against a floor that flicker and gate current set together.
+     - The floor computed from the project's device figures against area and Cq, three design attempts, the best design kept; the limit stays.
+     - ``make device``; ``make floor`` (model within 30 % of .noise at every corner); the noise bench at three corners per attempt (the note on the noise floor of the input).
+     - The floor is 29.9 uVrms at tt and 44.9 at fast inside the area budget. The kept design gives 33.3, 25.2 and 81.7 uVrms at tt, slow and fast. Not met; listed.
+   * - F2
+     - The open gate reset carried 9.3 of a gate's 13.9 pA at fast.
+     - Resets to a node VGR that floats once they open, driven by a buffer only while FSG is high.
+     - floor bench operating point at three corners (``op_gap_reset_pa``).
+     - 1.3 fA at tt, 0.12 fA at slow and 0.51 pA at fast (3.5 % of the gate current), from the buffer's output switch, whose leakage at 70 C floats VGR a few millivolts above the gates.
+   * - F3
+     - The gates were reset to VGB and settled 96 to 152 mV above it over a second, while READY had risen.
+     - Reset level VGR0 near the held level; release orders compared.
+     - floor bench (held level against VGR0); a temporary deck releasing FS and FS_GATE in either order against an instance at its operating point; ``make wakeup-mismatch``.
+     - Held level against VGR0 +24, +80 and −44 mV at tt, slow and fast. The wake-up error is set by another mechanism: the held-off B-side pseudo-resistors carry each B node's leakage with drops that differ by 130 to 280 mV between P and N for a 10 mV input offset (the note on wake-up against an offset that leakage sets). Not met; listed.
+   * - F4
+     - Transient decks at the default gmin of 1e-12 moved the slow reference by 37 mV.
+     - gmin 1e-14 in every transient deck, 1e-15 in every AC deck, starting guesses for the femtoampere nodes.
+     - each bench one decade lower at one corner (the note on simulator settings).
+     - Every figure within its tolerance one decade lower.
+   * - F5
+     - ac corners taken from the 20 Hz point.
+     - Corners 3 dB below the in-band maximum, measured in the deck, no corner when the maximum sits at a sweep end.
+     - deck tests with the maximum away from 20 Hz and at each sweep end.
+     - Fixed; the lower corners are now met at every corner (0.90 and 0.84 Hz at fast).
+   * - F6
+     - The wake-up test passed a dead output, idd_ecg passed a channel that never woke, READY was taken from t = 0.
+     - A deliberate asymmetry that gives a settled output far from zero; the supply bench measures only an awake or asleep channel; READY taken after PD release.
+     - the supply bench with PD never released and with IREF not driven (no figure); ecg.tcl cases with a READY glitch before PD release.
+     - Fixed.
+   * - F7
+     - Gate resets closed in power-down; idd_pd 78.8 nA at fast with 14 nA unexplained.
+     - Resets open in power-down; always-on part cut to the synchroniser, clamps drawn by hand; every path printed.
+     - supply bench at fast, one figure per path.
+     - 30.8 nA at fast (synchroniser 19.6, hand-drawn gates 1.6, header 0.6, channel 9.0 nA); met.
+   * - F8
+     - Output common mode up to 26 mV from VDD/2 on mismatch samples.
+     - Four CMFB loads tried (the note on the output common mode on mismatch samples).
+     - project row ``outcm`` on the 20-sample CMRR run at tt.
+     - 27.0 mV on the worst sample. Not met; listed.
+   * - F9
+     - Gain at 20 Hz compressed 1.5 dB at 4 mV at slow.
+     - B-side pseudo-resistors held off from VPR, so that their resistance no longer follows the signal across them.
+     - project row ``swing`` at every corner.
+     - 7.17, 6.56 and 6.21 mV at tt, slow and fast; met.
+   * - F10
+     - The IREF mirror outputs sat far above its diode, every bias current 27 % high at tt.
+     - Cascoded mirror units whose drains sit at the reference level.
+     - bias operating point at three corners (the note on the bias mirror drain level).
+     - 99.6, 98.1 and 101.2 nA per unit at tt, slow and fast.

@@ -55,12 +55,12 @@ Each input device side has its well A on Cin (the B wells sit on Cf + C2, which 
 
 where S_G = 2q Σ|I| over every DC current on the gate (tunnelling, leaker, open reset) plus the leakers' own flicker, gl² Kg/(A_L f), with gl their transconductance and A_L their area. A well node contributes 2q Σ|I| / (ωCin)² over every DC current on it. The channel's noise is the sum over the four sides and four wells, integrated from 0.5 to 150 Hz. The second stage, the loads and the pseudo-resistors' thermal noise are left out, and the model reads low by about that much.
 
-tcl/floor/floor.tcl evaluates the model from a device run and a run of the floor bench (benches/floor.sp, the noise bench with the operating point of every device on the gates and wells and an AC run of the gate-following ratio), with tcllib's Romberg integration in ln f. ``make floor`` runs both at the three corners on the schematic, through signoff/floor/floor.toml, and prints the model beside .noise and the floor table. On the kept design it gives 32.8 uVrms against .noise's 37.1 at tt (0.88) and 68.3 against 90.5 at fast (0.76), and 23.7 against 25.9 at slow, so it agrees within 30 % at every corner.
+tcl/floor/floor.tcl evaluates the model from a device run and a run of the floor bench (benches/floor.sp, the noise bench with the operating point of every device on the gates and wells and an AC run of the gate-following ratio), with tcllib's Romberg integration in ln f. ``make floor`` runs both at the three corners on the schematic, through signoff/floor/floor.toml, and prints the model beside .noise and the floor table. On the kept design, with the cascoded bias mirror, it gives 31.5 uVrms against .noise's 35.5 at tt (0.89), 63.1 against 86.0 at fast (0.73) and 23.6 against 25.7 at slow, so it agrees within 30 % at every corner (``make floor``).
 
 Floor against area and Cq
 -------------------------
 
-For the floor the leaker carries the gate current alone, S_G = 4qIg, its conductance is Ig/(nUT) with n = 1.3, and Ig = j·A with j the tunnelling current per um² of the channel's own input devices at their bias (0.24 pA/um² at tt and 0.86 pA/um² at fast, from the kept design's operating point). H follows from Cq, the gate capacitance (5 fF/um² of input device) and that conductance. The wells are left out, so this is a lower bound for the input devices alone, in uVrms over 0.5 to 150 Hz for four sides. Area is per side.
+For the floor the leaker carries the gate current alone, S_G = 4qIg, its conductance is Ig/(nUT) with n = 1.3, and Ig = j·A with j the tunnelling current per um² of the channel's own input devices at their bias (0.21 pA/um² at tt and 0.73 pA/um² at fast, from the kept design's operating point in ``make floor``). H follows from Cq, the gate capacitance (5 fF/um² of input device) and that conductance. The wells are left out, so this is a lower bound for the input devices alone, in uVrms over 0.5 to 150 Hz for four sides. Area is per side.
 
 The area budget is four Cq of at most 80 pF, 0.21 mm² of cap_cmim at 1.5 fF/um², which with Cin, C2 and the Miller capacitors keeps the channel's capacitors near 0.4 mm².
 
@@ -76,37 +76,37 @@ The area budget is four Cq of at most 80 pF, 0.21 mm² of cap_cmim at 1.5 fF/um�
      - 80
      - 160
    * - 10 pF
-     - 66.6
-     - **59.7**
-     - 65.9
-     - 81.1
-     - 96.9
-     - 106.5
-     - 110.4
+     - 65.8
+     - **57.9**
+     - 62.9
+     - 77.5
+     - 93.9
+     - 104.9
+     - 109.8
    * - 20 pF
-     - 62.0
-     - 48.8
-     - **45.8**
-     - 52.7
-     - 66.0
-     - 79.3
-     - 87.4
+     - 61.7
+     - 48.0
+     - **44.2**
+     - 50.1
+     - 63.0
+     - 76.9
+     - 86.1
    * - 40 pF
-     - 60.5
-     - 44.9
-     - **37.2**
-     - 37.8
-     - 46.1
-     - 59.0
-     - 71.4
+     - 60.4
+     - 44.6
+     - 36.4
+     - **36.2**
+     - 43.7
+     - 56.3
+     - 69.2
    * - 80 pF
-     - 60.0
-     - 43.5
-     - 33.8
-     - **30.9**
-     - 35.1
-     - 45.4
-     - 59.4
+     - 59.9
+     - 43.4
+     - 33.3
+     - **29.9**
+     - 33.4
+     - 42.9
+     - 56.6
 
 .. list-table:: floor at fast (uVrms)
    :header-rows: 1
@@ -120,39 +120,39 @@ The area budget is four Cq of at most 80 pF, 0.21 mm² of cap_cmim at 1.5 fF/um�
      - 80
      - 160
    * - 10 pF
-     - **89.6**
-     - 98.1
-     - 114.3
-     - 125.6
-     - 129.0
-     - 128.0
-     - 125.0
+     - **85.2**
+     - 91.4
+     - 107.6
+     - 121.3
+     - 127.0
+     - 127.4
+     - 125.3
    * - 20 pF
-     - 72.8
-     - **69.3**
-     - 79.1
-     - 93.8
-     - 103.7
-     - 106.9
-     - 106.3
+     - 70.9
+     - **65.4**
+     - 73.3
+     - 88.2
+     - 100.1
+     - 105.2
+     - 105.8
    * - 40 pF
-     - 66.7
-     - **56.1**
-     - 58.0
-     - 70.0
-     - 84.8
-     - 94.5
-     - 97.8
+     - 65.9
+     - **54.0**
+     - 54.1
+     - 64.6
+     - 79.7
+     - 91.3
+     - 96.3
    * - 80 pF
+     - 64.0
+     - 49.5
+     - **44.9**
+     - 50.6
      - 64.4
-     - 50.7
-     - **47.5**
-     - 55.0
-     - 70.0
-     - 86.4
-     - 96.9
+     - 81.1
+     - 93.6
 
-The minimum inside the budget is 30.9 uVrms at tt (20 um² per side) and 47.5 uVrms at fast (10 um²), both at Cq = 80 pF. Cq beyond Cin helps little, because the gate noise sees Cq in series with Cin. The specification's 4 uVrms is eight to twelve times below the floor of this input on this kit, before the wells, the leakers' flicker and the rest of the amplifier are counted.
+The minimum inside the budget is 29.9 uVrms at tt (20 um² per side) and 44.9 uVrms at fast (10 um²), both at Cq = 80 pF. Cq beyond Cin helps little, because the gate noise sees Cq in series with Cin. The specification's 4 uVrms is seven to eleven times below the floor of this input on this kit, before the wells, the leakers' flicker and the rest of the amplifier are counted.
 
 Attempts
 --------
@@ -180,3 +180,5 @@ Each attempt was run on the schematic with the noise bench at the three corners 
      - A and B node currents at fast 6.2 and 1.1 pA (sum of magnitudes) against 13.8 and 13.5 pA; gain at fast 39.74 dB (ECG) and 39.98 dB (EMG); lower corner at fast 0.86 Hz (ECG) and 0.95 Hz (EMG); worst CMRR of 20 samples 71.3 dB
    
 The third attempt is kept, because it is the only one that meets the gain rows at every corner. Its noise is 4 uVrms above the second attempt's at tt and 10 uVrms at fast, because the cascodes need the sources higher, which raises the tunnelling current by half there. VGB was lowered from 0.13 to 0.10 VDD, because the source junctions' forward bias in EMG mode lifted the lower corner at fast above 1 Hz.
+
+After the bias mirror was cascoded, which lowered every bias current by about a fifth at tt, the kept design gives 35.5, 25.7 and 86.0 uVrms on the schematic and 33.3, 25.2 and 81.7 uVrms on the drawn core's extraction at tt, slow and fast. The open resets carry 1.3 fA, 0.12 fA and 0.51 pA, and the held gate level sits +24, +80 and −44 mV from VGR0.
