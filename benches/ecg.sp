@@ -3,11 +3,11 @@ wimqfg ecg: whole-circuit transient gain after READY, 1 mV 20 Hz on +-150 mV ele
 .include ../ip/chan.spice
 .include ../ip/afe.spice
 
-* 32.768 kHz bench clock, stopped 28 periods in (well after READY) with MODE fixed, so that the sequencer holds READY
+* 32.768 kHz bench clock, stopped 36 periods in (well after READY) with MODE fixed, so that the sequencer holds READY
 * and the 50 ms record costs no clock edges; period, delay and edges are powers of two in seconds, since edges that are
 * not exact in binary can land a hair from another breakpoint and stop ngspice with a timestep too small
 .param tclk={1/32768} tedge={tclk/2048}
-vclk clk0 0 pulse(0 {vdd} {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk} 28)
+vclk clk0 0 pulse(0 {vdd} {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk} 36)
 rclk clk0 clk 1k
 
 * supply up with PD high, then PD released

@@ -10,7 +10,7 @@ vclk clk0 0 pulse(0 {vdd} {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk0 clk 1k
 
 * supply up with PD high, wake-up, 1 ms awake after READY, then PD again for 2 ms
-.param t_up={tclk/2} t_pd={2*tclk} t_awake={t_pd+24*tclk} t_sleep={t_awake+34*tclk}
+.param t_up={tclk/2} t_pd={2*tclk} t_awake={t_pd+32*tclk} t_sleep={t_awake+34*tclk}
 vdd vdd0 0 pwl(0 0 {t_up} {vdd})
 rvdd vdd0 vdd 1
 vpd pd0 0 pwl(0 0 {t_up} {vdd} {t_pd} {vdd} {t_pd+tedge} 0 {t_sleep} 0 {t_sleep+tedge} {vdd})

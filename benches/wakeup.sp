@@ -10,12 +10,12 @@ rvdd vdd0 vdd 1
 vpd pd0 0 pwl(0 0 {t_up} {vdd} {t_pd} {vdd} {t_pd+tedge} 0)
 rpd pd0 pd 1k
 
-* 32.768 kHz bench clock, running in power-down and through the wake-up, stopped 28 periods in (well after READY)
+* 32.768 kHz bench clock, running in power-down and through the wake-up, stopped 36 periods in (well after READY)
 * because every edge on the standard-cell transistors costs seconds of simulation
 * period, delay and edges are powers of two in seconds, since edges that are not exact in binary can land
 * a hair from another breakpoint and stop ngspice with a timestep too small
 .param tclk={1/32768} tedge={tclk/2048}
-vclk clk0 0 pulse(0 {vdd} {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk} 28)
+vclk clk0 0 pulse(0 {vdd} {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk} 36)
 rclk clk0 clk 1k
 vmode mode0 0 0
 rmode mode0 mode 1k

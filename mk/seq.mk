@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 NGSPICE  ?= ngspice
 
-N_BIAS ?= 8
+N_BIAS ?= 16
 N_GATE ?= 2
 N_FS   ?= 4
 

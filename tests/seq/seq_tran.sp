@@ -28,7 +28,7 @@ RIREF IREF VSS 1meg
 .param period  = {1 / 32768}
 .param edge    = {period / 2048}
 .param t_wake  = 100u
-.param t_mode  = 800u
+.param t_mode  = 1100u
 
 .temp 27
 * trtol=1 and chgtol keep the PSP devices past the VDDL and reset edges
@@ -98,7 +98,7 @@ CREADY ready 0 10f
 
 .control
 set num_threads=1
-tran 1u 1600u
+tran 1u 2200u
 quit
 .endc
 
