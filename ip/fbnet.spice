@@ -2,15 +2,15 @@
 
 .subckt fbnet VSS INP INN AP AN BP BN OUTP OUTN VCM VPR FS FSB
 
-* input caps, 61.2 pF, 2 % above 100 cf to make up for the loop gain of about 44 at 20 Hz; bottom plate on the electrode side
-XCINP AP INP cap_cmim w=201.94u l=201.94u
-XCINN AN INN cap_cmim w=201.94u l=201.94u
+* input caps, 61.8 pF, 3 % above 100 cf to make up for the loop gain at 20 Hz, which is lowest at 70 C; bottom plate on the electrode side
+XCINP AP INP cap_cmim w=202.94u l=202.94u
+XCINN AN INN cap_cmim w=202.94u l=202.94u
 
 * feedback divider, cf 0.6 pF and c2 = cin - cf so the well parasitics cancel
 XCFP BP OUTP cap_cmim w=19.95u l=19.95u
 XCFN BN OUTN cap_cmim w=19.95u l=19.95u
-XC2P BP VSS cap_cmim w=200.95u l=200.95u
-XC2N BN VSS cap_cmim w=200.95u l=200.95u
+XC2P BP VSS cap_cmim w=201.96u l=201.96u
+XC2N BN VSS cap_cmim w=201.96u l=201.96u
 
 * A-side pseudo-resistors to VCM, anti-parallel diodes with wells on VCM, 0.15u x 20u for about 300 Gohm at 27 C
 XPAP1 AP AP VCM VCM sg13_lv_pmos w=0.15u l=20u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
