@@ -40,7 +40,7 @@ Pins
 Operation
 ---------
 
-The amplifier is a two-stage fully differential difference amplifier. Its output is A[(AP - AN) - (BP - BN)]. Pair 1 takes the electrodes through Cin (61.2 pF) on the wells of its input devices (AP, AN), and pair 2 takes the outputs through the divider Cf (0.6 pF, output to B) and C2 (60.6 pF, B to VSS) on its wells (BP, BN). Each input device is two 5u/2u PMOS halves in wells of their own, and an 80 pF capacitor Cq couples each well to its device's gate. A pair of 1u/100u PMOS leakers holds each gate near VGB (0.10 VDD) and carries the gate's own tunnelling current, 4 pA at 27 C and 15 pA at 70 C on the fast corner. The input drains are cascoded on VGB, so that they sit within about 50 mV of their wells and the drain junctions leak almost nothing into them. Pseudo-resistors tie the A nodes to VCM and the B nodes to their outputs, so the DC gain is one and the electrode offset is blocked. The B-side pseudo-resistors (0.15u/800u) have their gates on VPR, which a device of their kind sets from VCM, so they are held off by the same margin at every corner and the lower corner stays below 1 Hz. The passband gain is (Cf + C2)/Cf, set 2 % above 100 to make up for the loop gain at 20 Hz.
+The amplifier is a two-stage fully differential difference amplifier. Its output is A[(AP - AN) - (BP - BN)]. Pair 1 takes the electrodes through Cin (61.8 pF) on the wells of its input devices (AP, AN), and pair 2 takes the outputs through the divider Cf (0.6 pF, output to B) and C2 (61.2 pF, B to VSS) on its wells (BP, BN). Each input device is two 5u/2u PMOS halves in wells of their own, and an 80 pF capacitor Cq couples each well to its device's gate. A pair of 1u/100u PMOS leakers holds each gate near VGB (0.10 VDD) and carries the gate's own tunnelling current, 4 pA at 27 C and 15 pA at 70 C on the fast corner. The input drains are cascoded on VGB, so that they sit within about 50 mV of their wells and the drain junctions leak almost nothing into them. Pseudo-resistors tie the A nodes to VCM and the B nodes to their outputs, so the DC gain is one and the electrode offset is blocked. The B-side pseudo-resistors (0.15u/800u) have their gates on VPR, which a device of their kind sets from VCM, so they are held off by the same margin at every corner and the lower corner stays below 1 Hz. The passband gain is Cin/Cf, set 3 % above 100 to make up for the loop gain at 20 Hz, which is lowest at 70 C.
 
 The first stage runs 1 uA per pair into NMOS loads split between a fixed half and a half trimmed by the common-mode feedback. The second stage is an NMOS common-source stage with NMOS and PMOS cascodes, 0.8 uA per side, compensated by 18 pF Miller capacitors with rhigh nulling resistors. The CMFB senses the output common mode through 32 Mohm rhigh resistors divided to 0.385 of it, with 0.4 pF and 1.27 pF sense capacitors at the same ratio, compares it with the same fraction of VCM in a PMOS pair, and drives the trim half of the first-stage loads. The sense inputs are core ports of their own (SNP, SNN), joined to the outputs outside the core, so that the common-mode loop can be opened at the outputs.
 
@@ -63,7 +63,7 @@ The sequencer has an always-on part on VDD and a counting part on VDDL (seq_coun
      - 2
      - BIAS_EN 1, FS_GATE 1
    * - bias and CMFB settle
-     - 8
+     - 16
      - FS_GATE 1, FS 1
    * - release gate resets
      - 2
@@ -75,12 +75,12 @@ The sequencer has an always-on part on VDD and a counting part on VDDL (seq_coun
      - until PD or a MODE change
      - READY 1
 
-A MODE change while awake lowers READY and raises FS_GATE and FS on one edge, moves MODE_BIAS on the next and reruns the settle steps. The bias-settle count is 8, up from the plan's 4, because VCM must charge both A nodes through fast-settle before it is released (see the note on VCM released before it had charged the A nodes).
+A MODE change while awake lowers READY and raises FS_GATE and FS on one edge, moves MODE_BIAS on the next and reruns the settle steps. The bias-settle count is 16, up from the plan's 4, because the output common mode settles only 0.5 ms after PD release at the slow corner and VCM must charge both A nodes through fast-settle before it is released (see the note on VCM released before it had charged the A nodes).
 
 Results
 -------
 
-The figures are from the signoff run in `make test` of 2026-12-25 (clean clone, commit of this revision) on the schematics with estimated wire loads, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The CMRR is the worst of 20 fixed-seed mismatch samples at tt.
+The figures are from ``signoff sim signoff/wimqfg.toml BENCH --corner CORNER`` of each bench on the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes), at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The CMRR and the output common mode are the worst of 20 fixed-seed mismatch samples at tt. Every figure comes from the extracted core with the other blocks as schematics; none comes from the model.
 
 .. list-table::
    :header-rows: 1
@@ -92,77 +92,87 @@ The figures are from the signoff run in `make test` of 2026-12-25 (clean clone, 
      - fast
    * - gain at 20 Hz, ECG / EMG (dB)
      - 39.5 to 40.5
-     - 39.94 / 39.95
-     - 40.01 / 40.11
-     - 31.95 / 33.57
+     - 40.10 / 40.18
+     - 40.10 / 40.10
+     - 39.74 / 40.07
    * - upper -3 dB corner, ECG / EMG (Hz)
      - 150 / 1000
-     - 1426 / 3051
-     - 1188 / 2456
-     - 5188 / 9440
+     - 1124 / 2469
+     - 1088 / 2311
+     - 1100 / 2493
    * - lower -3 dB corner, ECG / EMG (Hz)
      - 1 (project row)
-     - 1.66 / 2.30
-     - 0.23 / 0.25
-     - 13.5 / 13.2
+     - 0.079 / 0.136
+     - 0.059 / 0.110
+     - 0.903 / 0.842
    * - input noise, 0.5 to 150 Hz (uVrms)
      - 4
-     - 103
-     - 57
-     - 182
+     - 33.2
+     - 25.2
+     - 81.2
    * - CMRR at 50 Hz, worst sample (dB)
      - 66
-     - 52.7
+     - 72.8
+     -
+     -
+   * - output common mode from VDD/2, worst sample (mV)
+     - 20 (project row)
+     - 27.0
      -
      -
    * - wake-up (ms)
      - 2
-     - 1.09
+     - not settled
      - not settled
      - not settled
    * - supply current awake, ECG (uA)
      - 8 (tt)
-     - 6.02
+     - IDD_ECG
      -
-     - 7.60
+     -
    * - supply current in power-down (nA)
      - 50 (fast)
      -
      -
-     - 78.8
+     - IDD_PD
    * - phase margin, ECG / EMG (deg)
      - 55
-     - 90.8 / 91.2
-     - 90.8 / 91.3
-     - 91.5 / 91.0
+     - 90.9 / 90.9
+     - 90.9 / 91.1
+     - 93.2 / 91.1
    * - CMFB phase margin, ECG / EMG (deg)
      - 55
-     - 66.5 / 77.6
-     - 70.0 / 83.4
-     - 63.0 / 69.0
+     - 73.5 / 83.2
+     - 78.1 / 90.2
+     - 69.0 / 75.2
    * - margins with fast-settle held, differential ECG / EMG (deg)
      - printed
-     - 77.2 / 72.6
-     - 65.9 / 67.2
-     - 82.8 / 70.9
+     - 55.5 / 49.1
+     - 62.3 / 70.2
+     - 58.8 / 50.2
    * - margins with fast-settle held, CMFB ECG / EMG (deg)
      - printed
-     - 55.0 / 70.2
-     - 70.7 / 83.9
-     - 54.2 / 59.3
+     - 83.5 / 88.3
+     - 78.7 / 91.1
+     - 64.8 / 85.2
+   * - largest 20 Hz input with less than 1 dB compression (mV peak)
+     - 4 (project row)
+     - 7.09
+     - 6.48
+     - 6.17
    * - whole-circuit transient gain (dB)
      - 39.5 to 40.5
-     - 39.94
-     - 39.98
-     - 33.30
+     - FN_TT
+     - FN_SLOW
+     - FN_FAST
 
-The power-down current at fast splits into about 43 nA in the always-on standard cells (15 cells on VDD, simulated alone at 1.0 V and 70 C), 7 nA through the logic header and 15 nA in the channel. The supply current at fast is printed for information; its row holds at tt only.
+"Not settled" means the differential output was still 215, 80 and 277 mV from the reference instance at the end of the record at tt, slow and fast. The margins with fast-settle held are printed beside the locked ones; the differential margin in EMG mode falls to 49 and 50 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
 
-Noise shares at fast (root-sum-square of each group's device totals, input-referred): input pairs 116 uV, gate resets 103 uV, leakers 86 uV, pseudo-resistors 23 uV, fast-settle switches 5.5 uV, well diodes 3.1 uV, the rest 34 uV. At tt the same groups give 61, 18, 80, 2.0, 1.6, 0.6 and 13 uV.
+POWERDOWN_SPLIT
 
-DC current into the high-impedance nodes (noise bench operating point, pA): at tt, 0.12 pA out of each B node through its pseudo-resistor, 0.006 pA on each A node, and 4.0 pA of tunnelling into each quasi-floating gate, of which the leakers carry 3.2 pA and the open reset 0.5 pA. At fast, 2.2 pA on each B node and 3.8 pA on each A node, with 6.4 pA leaking out of each well through the input devices' junctions and 0.46 pA through the well diode, and 13.9 pA of tunnelling into each gate, of which the reset still carries 9.3 pA.
+The operating point of the high-impedance nodes at the three corners is printed by the floor bench (``make floor``, on the schematic): each gate carries 4.3 pA of tunnelling current at tt and 14.6 pA at fast, which its leakers take to VGB, and an open reset carries 1.3 fA at tt and 0.51 pA at fast.
 
-The curves below are drawn by tcl/plot/plot.tcl (`make plots`) from the ac and wakeup benches of the same signoff run at tt. The wake-up plot shows the stored differential error of the fixed offset case settling into the 10 mV band at 1.09 ms while still drifting.
+The curves below are drawn by tcl/plot/plot.tcl (``make plots``) from the ac and wakeup benches of a signoff run at tt.
 
 .. image:: plots/ac_gain.png
 
@@ -170,14 +180,16 @@ The curves below are drawn by tcl/plot/plot.tcl (`make plots`) from the ac and w
 
 .. image:: plots/wakeup_common_mode.png
 
-Estimated area
---------------
+Area
+----
 
-No layout is drawn yet. The capacitors take 0.215 mm² (Cin, C2, Cq, Cc and the small ones), the rhigh resistors are 39.9 mm long at 0.5 um width (about 0.05 mm² at a 1.3 um pitch), and the transistors have 1000 um² of gate. The channel is therefore about 0.3 mm² before routing, dominated by Cin and C2.
+The drawn core measures 236.5 um x 298.7 um (0.071 mm², from ``signoff run signoff/core.toml``), most of it the CMFB's rhigh chains. The capacitors stay on their kit models: Cin 2 x 61.8 pF, C2 2 x 61.2 pF, Cq 4 x 80 pF, Cc 2 x 18 pF and the small ones make about 605 pF, 0.40 mm² of cap_cmim at 1.5 fF/um². The bias bank, the gain network's pseudo-resistors and switches and the sequencer add about 0.02 mm². The channel is therefore about 0.5 mm² before routing, dominated by Cq, Cin and C2. The note on the noise floor of the input states the area budget behind the size of Cq.
 
-Known limits of this cut
-------------------------
+Known limits
+------------
 
-The IREF mirror runs about 27 % high at 27 C, because its outputs sit near 0.5 V against 0.19 V on its diode, so every branch carries about a quarter more than its nominal current (the tails about 1.27 uA); the supply current row still holds.
+The input-referred noise is set by the quasi-floating gates. The kit's 2 nm gate oxide tunnels 4 pA (27 C) to 15 pA (70 C, fast) into each gate, and its shot noise, the leakers' noise and the input devices' flicker below the gate's corner give a floor of about 30 uVrms at tt and 45 uVrms at fast for any input-device area and Cq within the area budget (the note on the noise floor of the input). The specification's 4 uVrms is out of reach with this input on this kit.
 
-Noise and CMRR are set by the quasi-floating gates. The kit's 2 nm gate oxide tunnels 4 pA (27 C) to 14 pA (70 C, fast) into each gate, which the leakers must carry, so with Cq = 10 pF the gate's high-pass corner lies at a few hertz. The gate's shot noise then lands in band, and the mismatch of the gate's conductance converts common mode to differential at 50 Hz. The leakage of the input devices' own junctions into their wells (6 to 8 pA per well at 70 C, fast) lowers the B-side pseudo-resistors, so the low corner rises to about 13 Hz and the gain at 20 Hz falls at the fast corner. The next cut has to size Cq, Cin and the input devices together against these currents.
+Fast-settle cannot store the DC state that leakage sets. The B-side pseudo-resistors are held off so that the lower corner stays below 1 Hz at 70 C, and they carry each B node's junction and tunnelling current with a drop that differs between P and N. With the wakeup bench's deliberate asymmetry the settled output lies 80 to 280 mV from what fast-settle stores, and it gets there over the seconds of the B-side corner (the note on wake-up against an offset that leakage sets). On a real part the same mechanism sets the output offset before trim.
+
+The output common mode lies up to 27 mV from VDD/2 on mismatch samples, beyond the 20 mV of the wake-up definition (the note on the output common mode on mismatch samples).

@@ -84,10 +84,13 @@ XRBT TR IB1 VDD VDD sg13_lv_pmos w=10u l=4u ng=5
 XRBE TB FSGB TR VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XRB1 XR VGR0 TB VDD sg13_lv_pmos w=4u l=1u ng=1
 XRB2 VGRB VGRB TB VDD sg13_lv_pmos w=4u l=1u ng=1
-XRB3 XR XR VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XRB4 VGRB XR VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+XRB3 XR XR VSS VSS sg13_lv_nmos w=1u l=8u ng=1
+XRB4 VGRB XR XS VSS sg13_lv_nmos w=1u l=8u ng=1
 XRBU VGRB FSG VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRBIP FSGB FSG VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XRBIN FSGB FSG VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+* the output device is switched off with the buffer, because alone it passed 10 nA from the pull-up at 70 C, fast,
+* in power-down
+XRBS XS FSG VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
 .ends fdda

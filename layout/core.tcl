@@ -50,11 +50,12 @@ set devices {
     RBE   pmos 1    0.13 1   TB   FSGB TR   VDD
     RB1   pmos 4    1    1   XR   VGR0 TB   VDD
     RB2   pmos 4    1    1   VGRB VGRB TB   VDD
-    RB3   nmos 2    2    1   XR   XR   VSS  VSS
-    RB4   nmos 2    2    1   VGRB XR   VSS  VSS
+    RB3   nmos 1    8    1   XR   XR   VSS  VSS
+    RB4   nmos 1    8    1   VGRB XR   XS   VSS
     RBU   pmos 0.5  0.13 1   VGRB FSG  VDD  VDD
     RBIP  pmos 0.5  0.13 1   FSGB FSG  VDD  VDD
     RBIN  nmos 0.3  0.13 1   FSGB FSG  VSS  VSS
+    RBS   nmos 2    2    1   XS   FSG  VSS  VSS
     MCB   pmos 2    4    1   IB3  IB3  VDD  VDD
     MCT   pmos 2    4    2   SC   IB3  VDD  VDD
     MC1   pmos 4    1    1   CMC  CMS  SC   SC
@@ -83,7 +84,7 @@ set capacitors {
 # rows from the resistors up: devices left to right; a row marked own gives each device a well of its own and a guard ring
 # the 100 um leakers go two to a row, since a row of two is already a little wider than the resistors
 set rows {
-    {MLFP MLTP MLTN MLFN MBN2 MPC2 RB3 RB4 RBIN}
+    {MLFP MLTP MLTN MLFN MBN2 MPC2 RB3 RB4 RBS RBIN}
     {MCD1 MCD2 MBC2 M3P M3CP M3CN M3N RT1 RT2 RAP RAN RBP RBN}
     {own MCP DUMA M1PA M1NA M1NB M1PB M2PA M2NA M2NB M2PB DUMB MCN}
     {LAP1 LAP2}
