@@ -97,11 +97,11 @@ Cases found later by reading the plan
    * - C1
      - The plan accepts a 3 Hz high-pass pole where sub-hertz is wanted, and no row sees it.
      - The ac bench measures the lower -3 dB corner in both modes, gated by the project's rows ``hp_ecg`` and ``hp_emg`` (at most 1 Hz).
-     - Still open and listed: 1.6 Hz at tt, 13.5 Hz at fast.
+     - Met: 0.079, 0.059 and 0.903 Hz in ECG mode and 0.136, 0.110 and 0.842 Hz in EMG mode at tt, slow and fast, measured 3 dB below the in-band maximum (F5), with the B-side pseudo-resistors held off from VPR.
    * - C2
      - The wake-up run has no differential error to settle, so its 10 mV test cannot fail.
      - Both the waking and the reference instance get a 2.5 mV input-pair offset and unequal P and N resets, set in the wakeup bench.
-     - Fixed in the bench, and the test now fails: the output settles at 1.09 ms at tt, but at slow and fast it is still 52 and 35 mV from the reference 2.6 ms after PD falls. Still open and listed; the counts are set later from the slow-corner run.
+     - The bench now makes its asymmetry with a B-side fast-settle switch ten times wider on the P side, outside the drawn core, and the settled output lies far from zero (−215 mV at tt). The output ends 215, 80 and 277 mV from the reference at tt, slow and fast; open and listed (F3). The bias-settle count is 16, set from the slow-corner run, where the output common mode settles 0.5 ms after PD release.
    * - C3
      - The CMFB loop closes inside the drawn core, so a probe at the core's outputs cannot open it.
      - The core has CMFB sense inputs of its own (SNP, SNN), joined to the outputs outside the core; the stability probe sits in that connection with the load and Miller caps on the amplifier side.
@@ -109,7 +109,7 @@ Cases found later by reading the plan
    * - C4
      - One stock-flow run cannot build a sequencer on two supplies.
      - The sequencer is two modules, seq_aon on VDD and seq_count on VDDL, each synthesised on its own with its own supply pins.
-     - Fixed in the RTL and synthesis; the flow script is not built yet and must run both and report the worse figures.
+     - Fixed in the RTL and synthesis; only the synchroniser of the always-on part is synthesised now, its clamps being drawn by hand (F7). The flow script is not built yet and must run both modules and report the worse figures.
    * - C5
      - Waking in EMG mode, or a MODE change before READY, is undefined.
      - In every awake step the synchronised MODE is compared with MODE_BIAS and a difference restarts settling before READY can rise; BIAS loads MODE.
