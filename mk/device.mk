@@ -31,7 +31,7 @@ $(DEVICE_BUILD)/%/device.log: benches/device.sp
 # noise floor model of the input
 .PHONY: test-floor
 test-floor:
-	$(TCLSH) tests/floor/all.tcl
+	$(TCLSH) tests/all.tcl tests/floor
 
 # noise floor model against the channel's .noise at each corner, on the schematic
 FLOOR_CORNERS ?= tt fast slow

@@ -20,7 +20,7 @@ $(LAYOUT_BUILD)/core.gds: layout/core.tcl
 
 # the rule script's own tests, then the script on the core
 test-layout:
-	$(TCLSH) tests/layout/all.tcl
+	$(TCLSH) tests/all.tcl tests/layout
 
 rules-layout: $(LAYOUT_BUILD)/core.gds
 	$(TCLSH) layout/rules.tcl $(LAYOUT_BUILD)/core.gds
@@ -45,4 +45,4 @@ build/extracted/core_reduced.spice: $(LAYOUT_BUILD)/core.gds tcl/extract/reduce.
 
 .PHONY: test-extract
 test-extract:
-	$(TCLSH) tests/extract/all.tcl
+	$(TCLSH) tests/all.tcl tests/extract

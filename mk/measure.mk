@@ -7,7 +7,7 @@ CROSSINGS_BENCHES ?= ac wakeup
 
 .PHONY: test-measure measure-cases crossings
 test-measure:
-	$(TCLSH) $(MEASURE_ROOT)/tests/measure/all.tcl
+	$(TCLSH) $(MEASURE_ROOT)/tests/all.tcl $(MEASURE_ROOT)/tests/measure
 
 measure-cases:
 	$(TCLSH) $(MEASURE_ROOT)/tests/cases/measure/generate.tcl

@@ -84,7 +84,7 @@ The ECG gain is measured over exactly one period of the 20 Hz input, starting 2 
 
 ## Tests
 
-`make test-measure` runs tests/measure/all.tcl, which runs every tcltest file in that folder and prints a closing `N passed, N failed, N skipped` line. The post script tests read the cases under tests/cases/measure/post/, which are written by tests/cases/measure/generate.tcl. The cases under tests/cases/measure/table/ are written by hand. The logs among them use ngspice's own messages, and run_transient_failed.log is the log of an ngspice run whose operating point failed. After a change to the generator the cases must be written again with `make measure-cases` and committed with it. The generator clears tests/cases/measure/post/ first.
+`make test-measure` runs tests/all.tcl on tests/measure, which runs every tcltest file in that folder and prints a closing `N passed, N failed, N skipped` line. The post script tests read the cases under tests/cases/measure/post/, which are written by tests/cases/measure/generate.tcl. The cases under tests/cases/measure/table/ are written by hand. The logs among them use ngspice's own messages, and run_transient_failed.log is the log of an ngspice run whose operating point failed. After a change to the generator the cases must be written again with `make measure-cases` and committed with it. The generator clears tests/cases/measure/post/ first.
 
 The loop tests and the stability cases build their probe data from closed-form models in tests/measure/probe.tcl, which has its own complex arithmetic so that the cases do not depend on the package. The models are an amplifier behind a frequency-dependent output impedance driving the input impedance of its feedback network, the same amplifier with a reverse capacitance from its output to its input, and a general non-reciprocal two-port.
 
