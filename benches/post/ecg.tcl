@@ -15,21 +15,8 @@ proc main {} {
     foreach name {time vod vin ready pd vdd} {
         set $name [column $table $name]
     }
-    set half [lmap value $vdd {expr {$value / 2.0}}]
-
     # READY counts only once PD has released the channel on a supply at 90% of its highest value
-    set up [expr {0.9 * [dict get [worst $vdd max] value]}]
-    if {[lindex $vdd 0] >= $up} {
-        set t_up [lindex $time 0]
-    } else {
-        set t_up [step "supply" {crossing $time $vdd $up rise}]
-    }
-    set t_release [step "PD release" {
-        crossing $time [lmap a $pd b $half {expr {$a - $b}}] 0.0 fall $t_up
-    }]
-    set t_ready [step "READY" {
-        crossing $time [lmap a $ready b $half {expr {$a - $b}}] 0.0 rise $t_release
-    }]
+    lassign [pd_release $time $pd $ready $vdd] t_release t_ready
     set start [expr {$t_ready + $::delay}]
     set stop [expr {$start + 1.0 / $::signal_hz}]
 

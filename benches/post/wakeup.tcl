@@ -16,21 +16,7 @@ proc main {} {
         set $name [column $table $name]
     }
     set half [lmap value $vdd {expr {$value / 2.0}}]
-
-    # supply up at 90% of its highest value
-    set up [expr {0.9 * [dict get [worst $vdd max] value]}]
-    if {[lindex $vdd 0] >= $up} {
-        set t_up [lindex $time 0]
-    } else {
-        set t_up [step "supply" {crossing $time $vdd $up rise}]
-    }
-
-    set t0 [step "PD release" {
-        crossing $time [lmap a $pd b $half {expr {$a - $b}}] 0.0 fall $t_up
-    }]
-    set t_ready [step "READY" {
-        crossing $time [lmap a $ready b $half {expr {$a - $b}}] 0.0 rise $t0
-    }]
+    lassign [pd_release $time $pd $ready $vdd] t0 t_ready
     set t_diff [step "differential output" {
         settle_time $time $vod $vodref 0.010 $t0 $::hold
     }]

@@ -6,7 +6,8 @@ package require math::complexnumbers
 namespace eval ::wimqfg::measure {
     namespace path ::math::complexnumbers
     namespace export read_table column signoff_dir figure crossing settle_time \
-        phase_margin worst require_dc_op read_print noise_devices tian_loop sine_fit step
+        phase_margin worst require_dc_op read_print noise_devices tian_loop sine_fit step \
+        pd_release
 }
 
 # checks
@@ -210,6 +211,25 @@ proc ::wimqfg::measure::require_dc_op {path} {
 }
 
 # the error of script, named by label
+# time of PD's fall through VDD/2 once the supply has reached 90 % of its highest value, and of READY's first rise
+# through VDD/2 after it, both taken sample by sample against vdd
+proc ::wimqfg::measure::pd_release {time pd ready vdd} {
+    set half [lmap value $vdd {expr {$value / 2.0}}]
+    set up [expr {0.9 * [dict get [worst $vdd max] value]}]
+    if {[lindex $vdd 0] >= $up} {
+        set t_up [lindex $time 0]
+    } else {
+        set t_up [step "supply" {crossing $time $vdd $up rise}]
+    }
+    set t_release [step "PD release" {
+        crossing $time [lmap a $pd b $half {expr {$a - $b}}] 0.0 fall $t_up
+    }]
+    set t_ready [step "READY" {
+        crossing $time [lmap a $ready b $half {expr {$a - $b}}] 0.0 rise $t_release
+    }]
+    list $t_release $t_ready
+}
+
 proc ::wimqfg::measure::step {label script} {
     try {
         uplevel 1 $script

@@ -165,4 +165,23 @@ test settle-2.7 {non-numeric reference} -body {
     settle_time {0 1 2} {1 0 0} {0 x 0} 0.1
 } -returnCodes error -match glob -result {reference is not a number*}
 
+# PD release and READY: a 1 V supply ramp to 0.1 ms, PD falling at 0.3 ms, a READY glitch at 0.05 ms and READY at 0.8 ms
+set wake_time [grid 0.0 1e-3 1001]
+set wake_vdd [lmap t $wake_time {expr {$t < 1e-4 ? $t * 1e4 : 1.0}}]
+set wake_pd [lmap t $wake_time v $wake_vdd {expr {$t < 3e-4 ? $v : 0.0}}]
+set wake_ready [lmap t $wake_time {expr {($t > 4e-5 && $t < 6e-5) || $t > 8e-4 ? 1.0 : 0.0}}]
+
+# each edge lies half way between the samples on either side of it
+test release-1.1 {PD release and the READY rise after it, not the glitch before} -body {
+    pd_release $wake_time $wake_pd $wake_ready $wake_vdd
+} -match near -result {2.995e-4 8.005e-4}
+
+test release-1.2 {a PD that never falls fails} -body {
+    pd_release $wake_time $wake_vdd $wake_ready $wake_vdd
+} -returnCodes error -match glob -result {PD release: *}
+
+test release-1.3 {a READY that never rises after PD release fails} -body {
+    pd_release $wake_time $wake_pd [lmap t $wake_time {expr {$t < 6e-5 ? 1.0 : 0.0}}] $wake_vdd
+} -returnCodes error -match glob -result {READY: *}
+
 cleanupTests

@@ -30,6 +30,7 @@ Every list argument must hold plain decimal numbers (`nan`, `inf` and hex are re
 | `noise_devices pairs ?prefix?` | dict of device instance to its total, from the names `<prefix>_<device>` (`inoise_total` by default) | a device total is negative or not a number |
 | `worst values ?mode?` | dict with `value` and `index` of the minimum (`min`, the default) or maximum (`max`), the first one on a tie | the list is empty or holds a non-number |
 | `signoff_dir` | the folder named by `SIGNOFF_DIR` | the variable is unset or names no folder |
+| `pd_release time pd ready vdd` | list of the time of PD's fall through VDD/2 once the supply is at 90 % of its highest value, and of READY's first rise through VDD/2 after it | the supply, PD or READY never crosses |
 | `step label script` | the result of `script`, run in the caller's frame | `script` fails; its message is prefixed with `label:` |
 | `figure name value` | prints `name = value` with six significant digits | |
 
