@@ -175,7 +175,7 @@ write_text $folder/wimqfg.toml $config
 # run, one sample after another on two cores
 set out $folder/signoff
 set status [catch {
-    exec -ignorestderr signoff sim $folder/wimqfg.toml wakeup --samples $samples --corner [join $corners ,] \
+    exec -ignorestderr signoff sim $folder/wimqfg.toml wakeup --schematic --samples $samples --corner [join $corners ,] \
         -j 2 --out $out >@ stdout 2>@ stderr
 } message]
 if {$status} {
@@ -218,9 +218,10 @@ foreach corner $corners {
 # document
 set text "Wake-up on mismatch samples\n===========================\n\n"
 append text "This page is written by ``make wakeup-mismatch SAMPLES=$samples CORNERS=\"$corners\"``, which runs the wakeup bench on fixed-seed "
-append text "mismatch samples (seeds 1 to $samples) at the corners [join $corners {, }]. In each sample the reference "
+append text "mismatch samples (seeds 1 to $samples) at the corners [join $corners {, }], on the core's schematic, because "
+append text "the devices of the extracted core cannot be reached by name. In each sample the reference "
 append text "instance takes the transistor and resistor parameters drawn for the waking channel, so that both are the "
-append text "same part at DC, and both keep the bench's deliberate input offset. A sample meets the wake-up row when it is "
+append text "same part at DC, and both keep the bench's deliberate asymmetry. A sample meets the wake-up row when it is "
 append text "ready and settled within $limit ms of PD release. Times are in milliseconds after PD release, and a sample "
 append text "that failed shows the message of the wakeup bench's post script.\n\n"
 append text ".. list-table::\n   :header-rows: 1\n\n"
