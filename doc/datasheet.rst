@@ -127,14 +127,14 @@ The figures are from ``signoff sim signoff/wimqfg.toml BENCH --corner CORNER`` o
      - not settled
    * - supply current awake, ECG (uA)
      - 8 (tt)
-     - IDD_ECG
+     - 4.84
      -
      -
    * - supply current in power-down (nA)
      - 50 (fast)
      -
      -
-     - IDD_PD
+     - 45.5
    * - phase margin, ECG / EMG (deg)
      - 55
      - 90.9 / 90.9
@@ -162,13 +162,13 @@ The figures are from ``signoff sim signoff/wimqfg.toml BENCH --corner CORNER`` o
      - 6.17
    * - whole-circuit transient gain (dB)
      - 39.5 to 40.5
-     - FN_TT
-     - FN_SLOW
-     - FN_FAST
+     - 40.04
+     - 40.11
+     - 39.70
 
 "Not settled" means the differential output was still 215, 80 and 277 mV from the reference instance at the end of the record at tt, slow and fast. The margins with fast-settle held are printed beside the locked ones; the differential margin in EMG mode falls to 49 and 50 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
 
-POWERDOWN_SPLIT
+The power-down current at fast, 45.5 nA, splits into 19.6 nA in the PD-release synchroniser (standard cells on VDD), 1.6 nA in the hand-drawn always-on gates, 0.6 nA through the logic header and 23.6 nA in the channel, of which 20.2 nA in the drawn core (the supply bench prints every path). The supply current awake is 5.49 uA at fast; its row holds at tt only.
 
 The operating point of the high-impedance nodes at the three corners is printed by the floor bench (``make floor``, on the schematic): each gate carries 4.3 pA of tunnelling current at tt and 14.6 pA at fast, which its leakers take to VGB, and an open reset carries 1.3 fA at tt and 0.51 pA at fast.
 

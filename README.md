@@ -30,14 +30,14 @@ Figures from `signoff sim signoff/wimqfg.toml BENCH --corner CORNER` of each ben
 | noise (uVrms, 0.5 to 150 Hz) | at most 4 | 33.2 | 25.2 | 81.2 | missed |
 | cmrr (dB, 50 Hz, worst of 20 samples) | at least 66 | 72.8 | | | met |
 | wakeup (ms) | at most 2 | not settled | not settled | not settled | missed |
-| idd_ecg (uA) | at most 8 | IDD_ECG | | | met |
-| idd_pd (nA) | at most 50 | | | IDD_PD | met |
+| idd_ecg (uA) | at most 8 | 4.84 | | | met |
+| idd_pd (nA) | at most 50 | | | 45.5 | met |
 | pm_ecg (deg) | at least 55 | 90.9 | 90.9 | 93.2 | met |
 | pm_emg (deg) | at least 55 | 90.9 | 91.1 | 91.1 | met |
 | pm_cmfb_ecg (deg) | at least 55 | 73.5 | 78.1 | 69.0 | met |
 | pm_cmfb_emg (deg) | at least 55 | 83.2 | 90.2 | 75.2 | met |
-| function_tt (dB, whole circuit) | 39.5 to 40.5 | FN_TT | | | met |
-| function (dB, whole circuit) | 39.5 to 40.5 | FN_TT | FN_SLOW | FN_FAST | met |
+| function_tt (dB, whole circuit) | 39.5 to 40.5 | 40.04 | | | met |
+| function (dB, whole circuit) | 39.5 to 40.5 | 40.04 | 40.11 | 39.70 | met |
 | hp_ecg (Hz, project row) | at most 1 | 0.079 | 0.059 | 0.903 | met |
 | hp_emg (Hz, project row) | at most 1 | 0.136 | 0.110 | 0.842 | met |
 | outcm (mV, project row, worst of 20 samples) | at most 20 | 27.0 | | | missed |
