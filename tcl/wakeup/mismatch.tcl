@@ -176,7 +176,7 @@ write_text $folder/wimqfg.toml $config
 set out $folder/signoff
 set status [catch {
     exec -ignorestderr signoff sim $folder/wimqfg.toml wakeup --schematic --samples $samples --corner [join $corners ,] \
-        -j 2 --out $out >@ stdout 2>@ stderr
+        -j [expr {[info exists ::env(WAKEUP_JOBS)] ? $::env(WAKEUP_JOBS) : 2}] --out $out >@ stdout 2>@ stderr
 } message]
 if {$status} {
     puts stderr "wakeup-mismatch: signoff sim ended with: [lindex [split $message \n] end]"

@@ -73,7 +73,7 @@ Build everything from source and run every test, including `signoff run` on each
 | `make floor` | the noise floor model against the channel's .noise at three corners, on the schematic |
 | `make layout`, `make extract`, `make layout-plot` | the core's GDS, its reduced extraction for the benches, and the layout picture |
 | `make crossings` | the ac and wakeup benches at six crossed corners, written to doc/crossings.rst |
-| `make wakeup-mismatch SAMPLES=5 CORNERS="tt slow"` | the wakeup bench on fixed-seed mismatch samples, written to doc/wakeup-mismatch.rst |
+| `make wakeup-mismatch SAMPLES=5 CORNERS="tt slow" JOBS=5` | the wakeup bench on fixed-seed mismatch samples, written to doc/wakeup-mismatch.rst |
 | `make seq-tran` | the sequencer alone on transistors with the front end's always-on gates and header (14 checks) |
 
 ## Layout of the repository
