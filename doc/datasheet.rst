@@ -80,7 +80,7 @@ A MODE change while awake lowers READY and raises FS_GATE and FS on one edge, mo
 Results
 -------
 
-The figures are from ``signoff sim signoff/wimqfg.toml BENCH --corner CORNER`` of each bench on the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes), at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The CMRR and the output common mode are the worst of 20 fixed-seed mismatch samples at tt. Every figure comes from the extracted core with the other blocks as schematics; none comes from the model.
+The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of 2026-12-25, with the drawn core's extraction in every bench (reduced for speed as the note on transients on the extracted core describes) and the other blocks as schematics with estimated wire loads, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The CMRR and the output common mode are the worst of 20 fixed-seed mismatch samples at tt. No figure comes from the model. The margins with fast-settle held are from ``signoff sim`` of the stability bench on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -93,18 +93,18 @@ The figures are from ``signoff sim signoff/wimqfg.toml BENCH --corner CORNER`` o
    * - gain at 20 Hz, ECG / EMG (dB)
      - 39.5 to 40.5
      - 40.10 / 40.18
-     - 40.10 / 40.10
+     - 40.10 / 40.09
      - 39.74 / 40.07
    * - upper -3 dB corner, ECG / EMG (Hz)
      - 150 / 1000
      - 1124 / 2469
-     - 1088 / 2311
+     - 1087 / 2312
      - 1100 / 2493
    * - lower -3 dB corner, ECG / EMG (Hz)
      - 1 (project row)
-     - 0.079 / 0.136
-     - 0.059 / 0.110
-     - 0.903 / 0.842
+     - 0.077 / 0.139
+     - 0.059 / 0.106
+     - 0.903 / 0.841
    * - input noise, 0.5 to 150 Hz (uVrms)
      - 4
      - 33.2
@@ -112,12 +112,12 @@ The figures are from ``signoff sim signoff/wimqfg.toml BENCH --corner CORNER`` o
      - 81.2
    * - CMRR at 50 Hz, worst sample (dB)
      - 66
-     - 72.8
+     - 71.0
      -
      -
    * - output common mode from VDD/2, worst sample (mV)
      - 20 (project row)
-     - 27.0
+     - 35.3
      -
      -
    * - wake-up (ms)
@@ -137,12 +137,12 @@ The figures are from ``signoff sim signoff/wimqfg.toml BENCH --corner CORNER`` o
      - 45.5
    * - phase margin, ECG / EMG (deg)
      - 55
-     - 90.9 / 90.9
+     - 90.9 / 91.0
      - 90.9 / 91.1
      - 93.2 / 91.1
    * - CMFB phase margin, ECG / EMG (deg)
      - 55
-     - 73.5 / 83.2
+     - 73.4 / 83.2
      - 78.1 / 90.2
      - 69.0 / 75.2
    * - margins with fast-settle held, differential ECG / EMG (deg)
@@ -157,16 +157,16 @@ The figures are from ``signoff sim signoff/wimqfg.toml BENCH --corner CORNER`` o
      - 64.8 / 85.2
    * - largest 20 Hz input with less than 1 dB compression (mV peak)
      - 4 (project row)
-     - 7.09
-     - 6.48
-     - 6.17
+     - 7.13
+     - 6.44
+     - 6.06
    * - whole-circuit transient gain (dB)
      - 39.5 to 40.5
-     - 40.04
+     - 40.11
      - 40.11
      - 39.70
 
-"Not settled" means the differential output was still 215, 80 and 277 mV from the reference instance at the end of the record at tt, slow and fast. The margins with fast-settle held are printed beside the locked ones; the differential margin in EMG mode falls to 49 and 50 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
+"Not settled" means the differential output was still 213, 67 and 278 mV from the reference instance at the end of the record at tt, slow and fast. The margins with fast-settle held are printed beside the locked ones; the differential margin in EMG mode falls to 49 and 50 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
 
 The power-down current at fast, 45.5 nA, splits into 19.6 nA in the PD-release synchroniser (standard cells on VDD), 1.6 nA in the hand-drawn always-on gates, 0.6 nA through the logic header and 23.6 nA in the channel, of which 20.2 nA in the drawn core (the supply bench prints every path). The supply current awake is 5.49 uA at fast; its row holds at tt only.
 
@@ -183,13 +183,13 @@ The curves below are drawn by tcl/plot/plot.tcl (``make plots``) from the ac and
 Area
 ----
 
-The drawn core measures 236.5 um x 298.7 um (0.071 mm², from ``signoff run signoff/core.toml``), most of it the CMFB's rhigh chains. The capacitors stay on their kit models: Cin 2 x 61.8 pF, C2 2 x 61.2 pF, Cq 4 x 80 pF, Cc 2 x 18 pF and the small ones make about 605 pF, 0.40 mm² of cap_cmim at 1.5 fF/um². The bias bank, the gain network's pseudo-resistors and switches and the sequencer add about 0.02 mm². The channel is therefore about 0.5 mm² before routing, dominated by Cq, Cin and C2. The note on the noise floor of the input states the area budget behind the size of Cq.
+The drawn core measures 246.0 um x 299.2 um (73,610 um², 0.074 mm², from ``signoff run signoff/core.toml`` in the CI run), most of it the CMFB's rhigh chains. The capacitors stay on their kit models: Cin 2 x 61.8 pF, C2 2 x 61.2 pF, Cq 4 x 80 pF, Cc 2 x 18 pF and the small ones make about 605 pF, 0.40 mm² of cap_cmim at 1.5 fF/um². The bias bank, the gain network's pseudo-resistors and switches and the sequencer add about 0.02 mm². The channel is therefore about 0.5 mm² before routing, dominated by Cq, Cin and C2. The note on the noise floor of the input states the area budget behind the size of Cq.
 
 Known limits
 ------------
 
 The input-referred noise is set by the quasi-floating gates. The kit's 2 nm gate oxide tunnels 4 pA (27 C) to 15 pA (70 C, fast) into each gate, and its shot noise, the leakers' noise and the input devices' flicker below the gate's corner give a floor of about 30 uVrms at tt and 45 uVrms at fast for any input-device area and Cq within the area budget (the note on the noise floor of the input). The specification's 4 uVrms is out of reach with this input on this kit.
 
-Fast-settle cannot store the DC state that leakage sets. The B-side pseudo-resistors are held off so that the lower corner stays below 1 Hz at 70 C, and they carry each B node's junction and tunnelling current with a drop that differs between P and N. With the wakeup bench's deliberate asymmetry the settled output lies 80 to 280 mV from what fast-settle stores, and it gets there over the seconds of the B-side corner (the note on wake-up against an offset that leakage sets). On a real part the same mechanism sets the output offset before trim.
+Fast-settle cannot store the DC state that leakage sets. The B-side pseudo-resistors are held off so that the lower corner stays below 1 Hz at 70 C, and they carry each B node's junction and tunnelling current with a drop that differs between P and N. With the wakeup bench's deliberate asymmetry the settled output lies 67 to 278 mV from what fast-settle stores, and it gets there over the seconds of the B-side corner (the note on wake-up against an offset that leakage sets). On a real part the same mechanism sets the output offset before trim.
 
-The output common mode lies up to 27 mV from VDD/2 on mismatch samples, beyond the 20 mV of the wake-up definition (the note on the output common mode on mismatch samples).
+The output common mode lies up to 35 mV from VDD/2 on mismatch samples, beyond the 20 mV of the wake-up definition (the note on the output common mode on mismatch samples).

@@ -101,7 +101,7 @@ Cases found later by reading the plan
    * - C2
      - The wake-up run has no differential error to settle, so its 10 mV test cannot fail.
      - Both the waking and the reference instance get a 2.5 mV input-pair offset and unequal P and N resets, set in the wakeup bench.
-     - The bench now makes its asymmetry with a B-side fast-settle switch ten times wider on the P side, outside the drawn core, and the settled output lies far from zero (−215 mV at tt). The output ends 215, 80 and 277 mV from the reference at tt, slow and fast; open and listed (F3). The bias-settle count is 16, set from the slow-corner run, where the output common mode settles 0.5 ms after PD release.
+     - The bench now makes its asymmetry with a B-side fast-settle switch ten times wider on the P side, outside the drawn core, and the settled output lies far from zero (−215 mV at tt). The output ends 213, 67 and 278 mV from the reference at tt, slow and fast in the CI run; open and listed (F3). The bias-settle count is 16, set from the slow-corner run, where the output common mode settles 0.5 ms after PD release.
    * - C3
      - The CMFB loop closes inside the drawn core, so a probe at the core's outputs cannot open it.
      - The core has CMFB sense inputs of its own (SNP, SNN), joined to the outputs outside the core; the stability probe sits in that connection with the load and Miller caps on the amplifier side.
@@ -133,7 +133,7 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - Input noise 57, 103 and 182 uVrms at slow, tt and fast: the gates' tunnelling current on 10 pF and the bulk-driven regime below the gate corner, against a floor that flicker and gate current set together.
      - The floor computed from the project's device figures against area and Cq, three design attempts, the best design kept; the limit stays.
      - ``make device``; ``make floor`` (model within 30 % of .noise at every corner); the noise bench at three corners per attempt (the note on the noise floor of the input).
-     - The floor is 29.9 uVrms at tt and 44.9 at fast inside the area budget. The kept design gives 33.3, 25.2 and 81.7 uVrms at tt, slow and fast. Not met; listed.
+     - The floor is 29.9 uVrms at tt and 44.9 at fast inside the area budget. The kept design gives 33.2, 25.2 and 81.2 uVrms at tt, slow and fast in the CI run. Not met; listed.
    * - F2
      - The open gate reset carried 9.3 of a gate's 13.9 pA at fast.
      - Resets to a node VGR that floats once they open, driven by a buffer only while FSG is high.
@@ -163,17 +163,17 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - Gate resets closed in power-down; idd_pd 78.8 nA at fast with 14 nA unexplained.
      - Resets open in power-down; always-on part cut to the synchroniser, clamps drawn by hand; every path printed.
      - supply bench at fast, one figure per path.
-     - 30.8 nA at fast (synchroniser 19.6, hand-drawn gates 1.6, header 0.6, channel 9.0 nA); met.
+     - 45.5 nA at fast in the CI run (synchroniser 19.6, hand-drawn gates 1.6, header 0.6, channel 23.6 nA, of which 20.2 nA in the drawn core); met. The reset buffer's output device passed 10 nA of it until it was switched off with the buffer (the note on reset buffer leakage in power-down).
    * - F8
      - Output common mode up to 26 mV from VDD/2 on mismatch samples.
      - Four CMFB loads tried (the note on the output common mode on mismatch samples).
      - project row ``outcm`` on the 20-sample CMRR run at tt.
-     - 27.0 mV on the worst sample. Not met; listed.
+     - 35.3 mV on the worst sample in the CI run. Not met; listed.
    * - F9
      - Gain at 20 Hz compressed 1.5 dB at 4 mV at slow.
      - B-side pseudo-resistors held off from VPR, so that their resistance no longer follows the signal across them.
      - project row ``swing`` at every corner.
-     - 7.17, 6.56 and 6.21 mV at tt, slow and fast; met.
+     - 7.13, 6.44 and 6.06 mV at tt, slow and fast in the CI run; met.
    * - F10
      - The IREF mirror outputs sat far above its diode, every bias current 27 % high at tt.
      - Cascoded mirror units whose drains sit at the reference level.

@@ -47,7 +47,7 @@ Every source, drain and gate is taken on a Metal2 strap to its net's Metal3 trac
 Results
 -------
 
-From `signoff run signoff/core.toml` on this machine (not in CI):
+From `signoff run signoff/core.toml` in the clean-clone CI run, after the reset buffer's output device was switched off with the buffer:
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ From `signoff run signoff/core.toml` on this machine (not in CI):
      - slow
      - fast
    * - size
-     - 236.5 um x 298.7 um (70,667 um²)
+     - 246.0 um x 299.2 um (73,610 um²)
      -
      -
    * - DRC (kit's KLayout deck)
@@ -66,21 +66,21 @@ From `signoff run signoff/core.toml` on this machine (not in CI):
      -
      -
    * - LVS
-     - match (88 devices, 46 nets)
+     - match
      -
      -
    * - open-loop DC gain (dB, row core_gain, at least 45)
-     - 59.78
+     - 59.80
      - 60.66
-     - 49.98
+     - 50.01
    * - the same with the core's schematic (dB)
      - 61.79
      - 63.47
      - 47.32
 
-The schematic figures are from `signoff sim signoff/core.toml core_gain --schematic` at each corner. The whole configuration runs in 20 s to 35 s, and its layout fault is caught by LVS. The gain bench (benches/core_gain.sp) feeds the core alone from 0.1 uA sinks and resistive dividers for VCM, VGB and VGR0, closes its common-mode loop through the sense inputs and holds the gate resets closed, so that the reset buffer holds the gates at VGR0 and the figure is the bulk-driven DC gain.
+The schematic figures are from `signoff sim signoff/core.toml core_gain --schematic` at each corner, before the reset buffer change. The whole configuration runs in 20 s to 35 s, and its layout fault is caught by LVS. The gain bench (benches/core_gain.sp) feeds the core alone from 0.1 uA sinks and resistive dividers for VCM, VGB and VGR0, closes its common-mode loop through the sense inputs and holds the gate resets closed, so that the reset buffer holds the gates at VGR0 and the figure is the bulk-driven DC gain.
 
-The coupling capacitances below are summed from the extracted netlist of the same run (build/signoff/core/netlists/core.spice). No other net couples more than 0.45 fF to a gate, to VGR or to an input well.
+The coupling capacitances below are summed from the extracted netlist of the run before the reset buffer change (build/signoff/core/netlists/core.spice); the change added one device away from these nets. No other net couples more than 0.45 fF to a gate, to VGR or to an input well.
 
 .. list-table::
    :header-rows: 1

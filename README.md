@@ -19,33 +19,33 @@ The core (the amplifier with its common-mode feedback) is drawn by a Magic scrip
 
 ## Results
 
-Figures from `signoff sim signoff/wimqfg.toml BENCH --corner CORNER` of each bench on the extracted core, at the revision that added the larger input capacitors; the whole CI run at the end of the work repeats them. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives.
+Figures from `signoff run signoff/wimqfg.toml` in the clean-clone CI run of 2026-12-25 (28 minutes on 8 cores), with the drawn core's extraction in every bench and the other blocks as schematics with estimated wire loads. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives.
 
 | row | limit | tt | slow | fast | state |
 | --- | --- | --- | --- | --- | --- |
 | gain_ecg (dB, 20 Hz) | 39.5 to 40.5 | 40.10 | 40.10 | 39.74 | met |
-| gain_emg (dB, 20 Hz) | 39.5 to 40.5 | 40.18 | 40.10 | 40.07 | met |
-| fhigh_ecg (Hz) | at least 150 | 1124 | 1088 | 1100 | met |
-| fhigh_emg (Hz) | at least 1000 | 2469 | 2311 | 2493 | met |
+| gain_emg (dB, 20 Hz) | 39.5 to 40.5 | 40.18 | 40.09 | 40.07 | met |
+| fhigh_ecg (Hz) | at least 150 | 1124 | 1087 | 1100 | met |
+| fhigh_emg (Hz) | at least 1000 | 2469 | 2312 | 2493 | met |
 | noise (uVrms, 0.5 to 150 Hz) | at most 4 | 33.2 | 25.2 | 81.2 | missed |
-| cmrr (dB, 50 Hz, worst of 20 samples) | at least 66 | 72.8 | | | met |
+| cmrr (dB, 50 Hz, worst of 20 samples) | at least 66 | 71.0 | | | met |
 | wakeup (ms) | at most 2 | not settled | not settled | not settled | missed |
 | idd_ecg (uA) | at most 8 | 4.84 | | | met |
 | idd_pd (nA) | at most 50 | | | 45.5 | met |
 | pm_ecg (deg) | at least 55 | 90.9 | 90.9 | 93.2 | met |
-| pm_emg (deg) | at least 55 | 90.9 | 91.1 | 91.1 | met |
-| pm_cmfb_ecg (deg) | at least 55 | 73.5 | 78.1 | 69.0 | met |
+| pm_emg (deg) | at least 55 | 91.0 | 91.1 | 91.1 | met |
+| pm_cmfb_ecg (deg) | at least 55 | 73.4 | 78.1 | 69.0 | met |
 | pm_cmfb_emg (deg) | at least 55 | 83.2 | 90.2 | 75.2 | met |
-| function_tt (dB, whole circuit) | 39.5 to 40.5 | 40.04 | | | met |
-| function (dB, whole circuit) | 39.5 to 40.5 | 40.04 | 40.11 | 39.70 | met |
-| hp_ecg (Hz, project row) | at most 1 | 0.079 | 0.059 | 0.903 | met |
-| hp_emg (Hz, project row) | at most 1 | 0.136 | 0.110 | 0.842 | met |
-| outcm (mV, project row, worst of 20 samples) | at most 20 | 27.0 | | | missed |
-| swing (mV peak, project row) | at least 4 | 7.09 | 6.48 | 6.17 | met |
-| core_gain (dB, core.toml, extracted core alone) | at least 45 | 59.8 | 60.7 | 50.0 | met |
+| function_tt (dB, whole circuit) | 39.5 to 40.5 | 40.11 | | | met |
+| function (dB, whole circuit) | 39.5 to 40.5 | 40.11 | 40.11 | 39.70 | met |
+| hp_ecg (Hz, project row) | at most 1 | 0.077 | 0.059 | 0.903 | met |
+| hp_emg (Hz, project row) | at most 1 | 0.139 | 0.106 | 0.841 | met |
+| outcm (mV, project row, worst of 20 samples) | at most 20 | 35.3 | | | missed |
+| swing (mV peak, project row) | at least 4 | 7.13 | 6.44 | 6.06 | met |
+| core_gain (dB, signoff/core.toml, extracted core alone) | at least 45 | 59.8 | 60.7 | 50.0 | met |
 | model_gain, logic_*, flow_* | | | | | not built yet |
 
-"Not settled" means that the differential output was still more than 10 mV from the reference instance at the end of the record (215, 80 and 277 mV at tt, slow and fast): the held-off B-side pseudo-resistors carry each B node's leakage with drops that differ between P and N, which fast-settle cannot store.
+"Not settled" means that the differential output was still more than 10 mV from the reference instance at the end of the record (213, 67 and 278 mV at tt, slow and fast): the held-off B-side pseudo-resistors carry each B node's leakage with drops that differ between P and N, which fast-settle cannot store.
 
 ![closed-loop gain at tt](doc/plots/ac_gain.png)
 
