@@ -181,4 +181,4 @@ Each attempt was run on the schematic with the noise bench at the three corners 
    
 The third attempt is kept, because it is the only one that meets the gain rows at every corner. Its noise is 4 uVrms above the second attempt's at tt and 10 uVrms at fast, because the cascodes need the sources higher, which raises the tunnelling current by half there. VGB was lowered from 0.13 to 0.10 VDD, because the source junctions' forward bias in EMG mode lifted the lower corner at fast above 1 Hz.
 
-After the bias mirror was cascoded, which lowered every bias current by about a fifth at tt, the kept design gives 35.5, 25.7 and 86.0 uVrms on the schematic and 33.3, 25.2 and 81.7 uVrms on the drawn core's extraction at tt, slow and fast. The open resets carry 1.3 fA, 0.12 fA and 0.51 pA, and the held gate level sits +24, +80 and −44 mV from VGR0.
+After the bias mirror was cascoded, which lowered every bias current by about a fifth at tt, the kept design gives 35.5, 25.7 and 86.0 uVrms on the schematic (``make floor``) and 33.2, 25.2 and 81.2 uVrms on the drawn core's extraction at tt, slow and fast (the clean-clone CI run). The open resets carry 1.3 fA, 0.12 fA and 0.51 pA, and the held gate level sits +24, +80 and −44 mV from VGR0.

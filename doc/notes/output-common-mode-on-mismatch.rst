@@ -26,3 +26,5 @@ On the input stage with cascoded drains the worst sample is 27.4 mV (5 of 20 bey
 The mirror load gives the gain, but CMC then becomes a second high-impedance node in the loop, beside the outputs, and the loop has no margin left. The partial mirror keeps some margin but sets its ratio by channel length, whose threshold shift gives a systematic offset larger than the mismatch it removes. The diode loads are kept and the row stays open. A loop with the gain needs its own compensation at CMC, which changes the CMFB margin row and was not attempted here.
 
 A fourth try made the CMFB pair sixteen times larger (16u/4u for 4u/1u), which would cut its own offset by four. The nominal common mode stayed within 4 mV of VDD/2, but the 20-sample run gave 33.2 mV on the worst sample at reltol 1e-2, and at the bench's reltol of 1e-3 one sample's operating point did not converge. The pair's offset is therefore not the main part of the spread, which points at the loop gain that the diode loads leave, and the pair was returned to 4u/1u.
+
+With the core's extraction in the bench, the clean-clone CI run gives 35.3 mV on the worst sample (sample 5), with three of the 20 samples beyond 20 mV.
