@@ -25,6 +25,7 @@ step "noise floor model" {make --no-print-directory test-floor}
 step "layout rule script" {make --no-print-directory test-layout}
 step "layout rules on the core" {make --no-print-directory rules-layout}
 step "extraction reducer" {make --no-print-directory test-extract}
+step "flow report reader" {make --no-print-directory test-flow}
 foreach config $argv {
     step "signoff run $config" [list signoff run $config]
 }
