@@ -64,9 +64,12 @@ proc flowreport::drc_violations {path} {
     regexp -all {<item>} $items
 }
 
-# the two lines of report_worst_slack -max and -min
+# the two lines of report_worst_slack -max and -min, after a clean check_setup
 proc flowreport::slack {path} {
     set text [read_text $path]
+    if {[regexp -line {^Warning: There (is|are) .*$} $text warning]} {
+        error "$path: $warning"
+    }
     set result {}
     foreach {check name} {max setup min hold} {
         set lines [regexp -all -inline -line "^worst slack $check (.*)\$" $text]

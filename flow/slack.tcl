@@ -15,5 +15,8 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# prints a warning for each port without a delay, unconstrained endpoint or loop
+check_setup -verbose
+
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

@@ -70,6 +70,10 @@ test slack-negative {a negative slack stays negative} -body {
     dict get [flowreport::slack [case slack_negative.log]] hold
 } -result -0.0312
 
+test slack-unconstrained {a port without a delay fails, whatever the slack} -body {
+    flowreport::slack [case slack_unconstrained.log]
+} -returnCodes error -match glob -result {*There is 1 input port missing set_input_delay.}
+
 test slack-untimed {the slack of an untimed design fails} -body {
     flowreport::slack [case slack_untimed.log]
 } -returnCodes error -match glob -result {*no path was timed}
