@@ -1,5 +1,4 @@
-# usage: flow.tcl BUILD N_BIAS=n N_GATE=n N_FS=n
-# runs seq_aon and seq_count through the stock flow and prints the worse module's violations and slack
+# usage: flow.tcl BUILD N_BIAS=n N_GATE=n N_FS=n, prints the worse sequencer module's violations and slack
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here reports.tcl]
@@ -16,11 +15,13 @@ proc fail {message} {
 
 proc run {log args} {
     if {[catch {exec {*}$args >& $log} message]} {
-        set file [open $log]
-        set lines [split [string trimright [read $file]] \n]
-        close $file
-        puts stderr [join [lrange $lines end-19 end] \n]
-        fail "[lindex $args 0] failed, log in $log"
+        if {[file readable $log]} {
+            set file [open $log]
+            set lines [split [string trimright [read $file]] \n]
+            close $file
+            puts stderr [join [lrange $lines end-19 end] \n]
+        }
+        fail "[lindex $args 0] failed ([lindex [split $message \n] end]), log in $log"
     }
 }
 

@@ -43,6 +43,21 @@ test flow-timing-fails {a failed timing run fails and prints no figure} -body {
     flow FAKE_FAIL=openroad
 } -result {1 {}}
 
+test flow-tool-missing {a missing openroad fails and prints no figure} -setup {
+    set partial [makeDirectory flow_partial]
+    file link -symbolic [file join $partial cases] [file join $root tests cases flow run]
+    foreach tool {make klayout} {
+        file copy [file join $tools $tool] [file join $partial $tool]
+    }
+} -constraints {[file executable /usr/bin/tclsh] && ![file exists /usr/bin/openroad]} -body {
+    set build [makeDirectory flow_build]
+    set status [catch {exec env PATH=$partial:/usr/bin:/bin FLOW_HOME=[temporaryDirectory] PDK_ROOT=[temporaryDirectory] \
+        /usr/bin/tclsh $script $build N_BIAS=16 N_GATE=2 N_FS=4 2>@1} output]
+    list $status [regexp -line {^flow: openroad failed} $output] [regexp -line { = } $output]
+} -cleanup {
+    removeDirectory flow_partial
+} -result {1 1 0}
+
 test flow-bad-count {a garbled count fails before any run} -body {
     set status [catch {exec tclsh $script [temporaryDirectory] N_BIAS=16 N_GATE=two N_FS=4 2>@1} output]
     list $status $output
