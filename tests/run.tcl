@@ -26,6 +26,7 @@ step "layout rule script" {make --no-print-directory test-layout}
 step "layout rules on the core" {make --no-print-directory rules-layout}
 step "extraction reducer" {make --no-print-directory test-extract}
 step "model fitting procedures" {make --no-print-directory test-model}
+step "flow report reader" {make --no-print-directory test-flow}
 foreach config $argv {
     step "signoff run $config" [list signoff run $config]
 }
