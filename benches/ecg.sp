@@ -35,10 +35,12 @@ clp outp 0 2p
 cln outn 0 2p
 cready ready 0 10f
 
-* the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge
-.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-16 trtol=1 gmin=1e-14
+* the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge;
+* a 10 us step limit stopped the run with a timestep too small at a well diode after the first clock edges
+.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-15 trtol=1 gmin=1e-14 klu
 .save v(vdd) v(pd) v(ready) v(outp) v(outn) v(sp) v(sn)
-.tran 1u 55m
+* a 2 us step limit for the record after the clock stops
+.tran 2u 55m
 
 .control
 set num_threads=1

@@ -31,8 +31,9 @@ clp outp 0 2p
 cln outn 0 2p
 cready ready 0 10f
 
-* the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge
-.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-16 trtol=1 gmin=1e-14
+* the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge;
+* a 10 us step limit stopped the run with a timestep too small at a well diode after the first clock edges
+.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-15 trtol=1 gmin=1e-14 klu
 .save v(vdd) v(ready) v(outp) v(outn) i(vdd)
 .save @n.xdut.xhdr.nsg13_lv_pmos[ids] @r.xdut.xrs.r1[i] @r.xdut.xrk.r1[i] @r.xdut.xrc.r1[i]
 .save @n.xdut.xch.xbias.xpu1.nsg13_lv_pmos[ids] @n.xdut.xch.xbias.xpu2.nsg13_lv_pmos[ids]

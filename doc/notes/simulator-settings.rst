@@ -66,7 +66,7 @@ The lower corners moved by 6 to 7 % at tt, and at slow by 45 % (0.240 to 0.349 H
 
 Two traps of the control language affect these benches. `meas ... max` returns the maximum rounded to about six digits, so the ac deck compares the samples with `vecmax` instead. A `reset` reloads the deck's `.option` line, so an `option` command given before it is lost.
 
-Two traps stopped the whole-circuit transients with "timestep too small". A bench clock whose period and edges are not exact in binary put a breakpoint a hair from another at one particular edge; the clocks now use 1/32768 s with edges of 2^-26 s. The standard cells on transistors need `reltol=1e-4 chgtol=1e-16 trtol=1` and a 1 us step limit, and then cost about 0.25 s of simulation per microsecond while the clock runs, so the wakeup and ecg benches stop their clocks 28 periods in. The reference instance of the wakeup bench needs starting guesses (.nodeset) for its femtoampere nodes to reach its operating point at 0 C.
+Two traps stopped the whole-circuit transients with "timestep too small". A bench clock whose period and edges are not exact in binary put a breakpoint a hair from another at one particular edge; the clocks now use 1/32768 s with edges of 2^-26 s. The standard cells on transistors need `reltol=1e-4 trtol=1` with a tight charge tolerance (`chgtol=1e-16` at first, 1e-15 with the KLU solver since the note on whole-circuit benches past the run time limit) and a step limit of a few microseconds, and then cost a fraction of a second of simulation per microsecond while the clock runs, so the wakeup and ecg benches stop their clocks a few periods after READY. The reference instance of the wakeup bench needs starting guesses (.nodeset) for its femtoampere nodes to reach its operating point at 0 C.
 
 The kit's NWell-to-substrate diode (`ddnwpsub`) is not among the devices that `signoff` knows, so it looks for a subcircuit of that name in the schematic. The wells use the kit's `isolbox` instead, with its isolated-substrate terminal tied to the well, which shorts its inner junction and leaves exactly the `ddnwpsub` diode.
 
