@@ -66,6 +66,11 @@ let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 
 let sane = sane & (v(xdut.ap) gt 0.1) & (v(xdut.bp) gt 0.1) & (v(xdut.bp) lt v(vdd))
 if sane = 1
   noise v(outp, outn) vsig dec 20 0.5 150 1
+  setplot noise1
+  set wr_singlescale
+  set wr_vecnames
+  let density = inoise_spectrum
+  wrdata noise_density.dat density
   setplot noise2
   print all > noise_shares.txt
 else

@@ -131,17 +131,27 @@ proc thin {xs ys count} {
 
 lassign $argv runs out
 if {$runs eq "" || $out eq ""} {
-    puts stderr "usage: plot.tcl RUN_FOLDER OUT_FOLDER (RUN_FOLDER holds ac/tt and wakeup/tt)"
+    puts stderr "usage: plot.tcl RUN_FOLDER OUT_FOLDER (RUN_FOLDER holds ac, noise and wakeup at tt, slow and fast)"
     exit 1
 }
 
-# closed-loop gain
-set curves {}
+# closed-loop gain, each mode at the three corners
 foreach mode {ecg emg} {
-    set table [read_table [file join $runs ac tt ac_$mode.dat] {frequency gdb}]
-    lappend curves [list "[string toupper $mode] mode" [column $table frequency] [column $table gdb]]
+    set curves {}
+    foreach corner {tt slow fast} {
+        set table [read_table [file join $runs ac $corner ac_$mode.dat] {frequency gdb}]
+        lappend curves [list $corner [column $table frequency] [column $table gdb]]
+    }
+    plot [file join $out ac_gain_$mode.mvg] "Closed-loop gain, [string toupper $mode] mode" "frequency (Hz)" "gain (dB)" log $curves
 }
-plot [file join $out ac_gain.mvg] "Closed-loop gain, tt, 0.9 V, 27 C" "frequency (Hz)" "gain (dB)" log $curves
+
+# input-referred noise density, ECG mode
+set curves {}
+foreach corner {tt slow fast} {
+    set table [read_table [file join $runs noise $corner noise_density.dat] {frequency density}]
+    lappend curves [list $corner [column $table frequency] [lmap v [column $table density] {expr {20.0 * log10($v / 1e-6)}}]]
+}
+plot [file join $out noise_density.mvg] "Input-referred noise density, ECG mode" "frequency (Hz)" "density (dB re 1 uV/sqrt(Hz))" log $curves
 
 # wake-up
 set table [read_table [file join $runs wakeup tt wakeup.dat] {time vod vodref vocm vdd}]
