@@ -7,6 +7,7 @@ include mk/measure.mk
 include mk/device.mk
 include mk/layout.mk
 include mk/wakeup.mk
+include mk/logic.mk
 
 .PHONY: all typical signoff test clean
 
