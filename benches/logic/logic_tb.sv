@@ -42,6 +42,9 @@ module logic_tb;
   int ready_fall;
   int bias_move;
 
+  // set from a deposit into seq_count's state until the next clk_g edge
+  bit forced = 1'b0;
+
   always #(PERIOD / 2.0) clk = ~clk;
 
   task automatic check(input bit condition, input string message);
@@ -115,7 +118,8 @@ module logic_tb;
     check(ready === dut.u_seq.ready, "READY of afe_model differs from the sequencer's");
     check(dut.u_seq.fs_b === ~dut.u_seq.fs, "FS_B is not the complement of FS");
 
-    steps = {dut.u_seq.fs_gate, dut.u_seq.fs, dut.u_seq.ready};
+    forced = 1'b0;
+    steps  = {dut.u_seq.fs_gate, dut.u_seq.fs, dut.u_seq.ready};
     check(steps === 3'b110 || steps === 3'b010 || steps === 3'b000 || steps === 3'b001,
           $sformatf("FS_GATE FS READY %b is no step of the sequence", steps));
 
@@ -131,7 +135,9 @@ module logic_tb;
       ready_fall = edges;
   end
 
-  // while READY is high the output is sampled 16 times a clock period, one check for each READY interval
+  // while READY is high the output is sampled 16 times a clock period, one check for each READY interval.
+  // Samples taken while a deposited encoding holds the flip-flops are left out, because the outputs come from
+  // flip-flop pins, so an encoding with the READY bit and a reset bit shows both until the next edge.
   int  unsettled;
   int  samples;
   real worst_difference;
@@ -145,7 +151,7 @@ module logic_tb;
     worst_common     = 0.0;
     while (ready === 1'b1) begin
       samples++;
-      if (!output_settled()) begin
+      if (!forced && !output_settled()) begin
         unsettled++;
         if ((outp - outn) * (outp - outn) > worst_difference * worst_difference)
           worst_difference = outp - outn;
@@ -374,9 +380,11 @@ module logic_tb;
     deposit    = edges;
     ready_rise = 0;
     ready_fall = 0;
+    forced     = 1'b1;
     dut.u_seq.u_count.state = code;
     run_to(deposit + 1);
     check(dut.u_seq.u_count.state === POWERDOWN, $sformatf("state %b did not return to POWERDOWN", code));
+    check(dut.u_seq.ready === 1'b0, $sformatf("READY still high one edge after state %b", code));
     run_to(deposit + 2 + SETTLED + 2);
     check(ready_rise == deposit + 2 + SETTLED,
           $sformatf("state %b: READY at edge %0d, expected %0d", code, ready_rise, deposit + 2 + SETTLED));
