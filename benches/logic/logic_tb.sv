@@ -59,7 +59,7 @@ module logic_tb;
     return value != value;
   endfunction
 
-  // every output of afe_model and of seq; a real is unknown when it is not a number
+  // every output of afe_model and of seq, a real counting as unknown when it is not a number
   task automatic check_known(input string where);
     logic [8:0] outputs;
     int         unknown;
@@ -103,7 +103,7 @@ module logic_tb;
     check_known(where);
   endtask
 
-  // edge monitor: values before an edge are read before any flip-flop moves
+  // values before an edge, read before any flip-flop moves
   logic       ready_before;
   logic       mode_bias_before;
   logic [2:0] steps;
@@ -297,8 +297,8 @@ module logic_tb;
           {"synchroniser not as expected in step ", step_name(index)});
   endtask
 
-  // MODE moved after edge j: sampled at j + 1 (no earlier than edge 3, when rst_n has released the
-  // synchroniser), seen at two edges later, and MODE_BIAS moves then in BIAS or one edge later from another step
+  // MODE moved after edge j is sampled at edge j + 1, and no earlier than edge 3, when rst_n releases the
+  // synchroniser. It is seen two edges later, and MODE_BIAS moves on that edge in BIAS or one edge later elsewhere.
   task automatic mode_case(input int index, input logic start);
     int   changed;
     int   seen;
@@ -349,7 +349,7 @@ module logic_tb;
     wake(~high, name);
   endtask
 
-  // pd pulses shorter than a clock period from READY; each must reset the sequencer
+  // pd pulses shorter than a clock period, from READY, each resetting the sequencer
   task automatic pulse_case(input realtime start, input realtime width, input string name);
     mode = 1'b0;
     raise_pd(1'b0, "ahead of a pd pulse");
@@ -422,7 +422,7 @@ module logic_tb;
     bias_move  = 0;
     $timeformat(-6, 3, " us", 12);
 
-    // reset test: pd high, nothing else set, every register of the sequencer starts unknown
+    // reset test with pd high and nothing else set, so every register of the sequencer starts unknown
     #(PERIOD / 8.0);
     pd = 1'b1;
     #1;

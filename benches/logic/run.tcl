@@ -1,4 +1,4 @@
-# usage: tclsh benches/logic/run.tcl, from the project's root; works in $SIGNOFF_DIR, else in build/logic
+# usage: tclsh benches/logic/run.tcl from the project's root, working in $SIGNOFF_DIR or else in build/logic
 source [file join [file dirname [file normalize [info script]]] summary.tcl]
 
 proc stop {message} {

@@ -26,7 +26,7 @@ proc logic::counts {text} {
     return $counts
 }
 
-# figures of the bench's log; the FAIL and UNKNOWN lines must agree with them
+# figures of the bench's log, which must agree with its FAIL and UNKNOWN lines
 proc logic::summary {text} {
     set figures [dict create]
     set fail_lines 0

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// stand-in for afe_model in the runner's tests: the sequencer, and outputs that settle to mid-supply with one
-// time constant from bias enable while the resets hold them
+// stand-in for afe_model in the runner's tests, with the sequencer and outputs that settle to mid-supply with one
+// time constant from bias enable
 module afe_model #(
   parameter int  N_BIAS  = 16, N_GATE = 2, N_FS = 4,
   parameter real VDD     = 0.9,
