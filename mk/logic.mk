@@ -10,7 +10,8 @@ test-logic:
 	$(TCLSH) tests/all.tcl tests/logic
 
 # whole-circuit transients outside CI, one run at a time on one core, of a MODE edge just after a clock edge at tt
-# and of the counting part started in an unused state at slow and fast
+# and of the counting part started in READY and in an unused state at slow and fast, every run made even when
+# another fails
 SIGNOFF ?= signoff
 LOGIC_TRANSIENTS := signoff/logic/transients.toml
 UPSET_CORNERS    ?= slow fast
@@ -44,7 +45,9 @@ upset-names: seq
 	done
 
 upset: upset-names extract
-	@for corner in $(UPSET_CORNERS); do \
-	  $(SIGNOFF) sim $(LOGIC_TRANSIENTS) upset --corner $$corner -j 1 --out build/signoff/upset_$$corner \
-	    || exit 1; \
-	done
+	@status=0; \
+	for corner in $(UPSET_CORNERS); do \
+	  $(SIGNOFF) sim $(LOGIC_TRANSIENTS) upset --corner $$corner --at unused=0,1 -j 1 --out build/signoff/upset_$$corner \
+	    || status=1; \
+	done; \
+	exit $$status

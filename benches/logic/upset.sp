@@ -1,10 +1,11 @@
-wimqfg upset: the counting part's flip-flops started in an unused state, whole circuit
+wimqfg upset: the counting part's flip-flops started in READY or in an unused state, whole circuit
 .include ../../ip/core.spice
 .include ../../ip/chan.spice
 .include ../../ip/afe.spice
 
-* the synchroniser released and seq_count in the unused encoding 1111 with its count at 15; a start in READY with
-* the synchroniser still in reset fights the asserted reset, which stopped ngspice at its first time point
+* unused = 0: PD just released, the synchroniser in reset and seq_count in READY, as VDDL could come up
+* unused = 1: the synchroniser released and seq_count in the unused encoding 1111 with its count at 15
+.param unused=1
 * 32.768 kHz bench clock, first edge a quarter period in; period, delay and edges are powers of two in seconds,
 * since edges that are not exact in binary can land a hair from another breakpoint and stop ngspice
 .param tclk={1/32768} tedge={tclk/2048} t_first={tclk/4} t_end={t_first+27*tclk}
@@ -35,18 +36,18 @@ cready ready 0 10f
 * flip-flop states: net5 is the slave node, equal to Q, and net2 its complement. The instance names are those of
 * build/seq/seq_aon.spice and build/seq/seq_count.spice, which the make target checks before the run.
 * seq_aon: xu1 release_meta, xu2 rst_n
-.ic v(xdut.xaon.xu1.net5)={vdd} v(xdut.xaon.xu1.net2)=0
-.ic v(xdut.xaon.xu2.net5)={vdd} v(xdut.xaon.xu2.net2)=0
+.ic v(xdut.xaon.xu1.net5)={unused*vdd} v(xdut.xaon.xu1.net2)={(1-unused)*vdd}
+.ic v(xdut.xaon.xu2.net5)={unused*vdd} v(xdut.xaon.xu2.net2)={(1-unused)*vdd}
 * seq_count state: xu48 and xu46 give fs_gate_c and fs_c from Q_N, xu51 ready_c and xu49 the bias bit from Q
-.ic v(xdut.xcnt.xu48.net5)=0 v(xdut.xcnt.xu48.net2)={vdd}
-.ic v(xdut.xcnt.xu46.net5)=0 v(xdut.xcnt.xu46.net2)={vdd}
+.ic v(xdut.xcnt.xu48.net5)={(1-unused)*vdd} v(xdut.xcnt.xu48.net2)={unused*vdd}
+.ic v(xdut.xcnt.xu46.net5)={(1-unused)*vdd} v(xdut.xcnt.xu46.net2)={unused*vdd}
 .ic v(xdut.xcnt.xu51.net5)={vdd} v(xdut.xcnt.xu51.net2)=0
-.ic v(xdut.xcnt.xu49.net5)={vdd} v(xdut.xcnt.xu49.net2)=0
+.ic v(xdut.xcnt.xu49.net5)={unused*vdd} v(xdut.xcnt.xu49.net2)={(1-unused)*vdd}
 * count bits xu47, xu45, xu44, xu50; mode synchroniser xu53, xu54 and mode_bias_c xu52 at 0
-.ic v(xdut.xcnt.xu47.net5)={vdd} v(xdut.xcnt.xu47.net2)=0
-.ic v(xdut.xcnt.xu45.net5)={vdd} v(xdut.xcnt.xu45.net2)=0
-.ic v(xdut.xcnt.xu44.net5)={vdd} v(xdut.xcnt.xu44.net2)=0
-.ic v(xdut.xcnt.xu50.net5)={vdd} v(xdut.xcnt.xu50.net2)=0
+.ic v(xdut.xcnt.xu47.net5)={unused*vdd} v(xdut.xcnt.xu47.net2)={(1-unused)*vdd}
+.ic v(xdut.xcnt.xu45.net5)={unused*vdd} v(xdut.xcnt.xu45.net2)={(1-unused)*vdd}
+.ic v(xdut.xcnt.xu44.net5)={unused*vdd} v(xdut.xcnt.xu44.net2)={(1-unused)*vdd}
+.ic v(xdut.xcnt.xu50.net5)={unused*vdd} v(xdut.xcnt.xu50.net2)={(1-unused)*vdd}
 .ic v(xdut.xcnt.xu53.net5)=0 v(xdut.xcnt.xu53.net2)={vdd}
 .ic v(xdut.xcnt.xu54.net5)=0 v(xdut.xcnt.xu54.net2)={vdd}
 .ic v(xdut.xcnt.xu52.net5)=0 v(xdut.xcnt.xu52.net2)={vdd}
@@ -62,6 +63,7 @@ cready ready 0 10f
 .csparam t_first={t_first}
 .csparam t_end={t_end}
 .csparam period={tclk}
+.csparam start={unused}
 .tran 1u {t_end}
 
 .control
@@ -73,7 +75,7 @@ let settle = 1u
 let window_end = t_end - settle
 let on_first = t_first + settle
 
-* READY's fall at the first clock edge and its rise after it
+* READY's fall at the first clock edge when the encoding showed it, and its rise after that edge
 let t_ready = -1
 let t_fall = -1
 meas tran t_ready when v(ready)=$&half rise=1 from=$&on_first
@@ -91,9 +93,16 @@ if t_ready gt 0
   meas tran ready_high_min_v min v(ready) from=$&after_ready to=$&window_end
   print ready_edge
 
-* READY shows the encoding's READY bit until the first edge, falls there, and is back 24 edges in
-  let upset_pass = (abs(ready_edge - 24) lt 0.05) & (ready_low_max_v lt half) & (ready_high_min_v gt half)
-  let upset_pass = upset_pass & (t_fall gt 0) & (ready_start_v gt half)
+* from READY, READY stays low until edge 25; from the unused encoding it shows the READY bit until the first
+* edge and is back on edge 24
+  let expected_edge = 25 - start
+  let upset_pass = (abs(ready_edge - expected_edge) lt 0.05) & (ready_low_max_v lt half) & (ready_high_min_v gt half)
+  if start gt 0
+    let upset_pass = upset_pass & (t_fall gt 0) & (ready_start_v gt half)
+  else
+    meas tran ready_early_max_v max v(ready) from=0 to=$&on_first
+    let upset_pass = upset_pass & (ready_early_max_v lt half)
+  end
 else
   echo "READY did not rise after the first clock edge"
   let upset_pass = 0
