@@ -9,6 +9,7 @@ include mk/layout.mk
 include mk/wakeup.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/logic.mk
 
 .PHONY: all typical signoff test clean
 

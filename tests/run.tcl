@@ -27,6 +27,7 @@ step "layout rules on the core" {make --no-print-directory rules-layout}
 step "extraction reducer" {make --no-print-directory test-extract}
 step "model fitting procedures" {make --no-print-directory test-model}
 step "flow report reader" {make --no-print-directory test-flow}
+step "logic bench procedures" {make --no-print-directory test-logic}
 foreach config $argv {
     step "signoff run $config" [list signoff run $config]
 }
