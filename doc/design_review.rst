@@ -63,7 +63,7 @@ Findings of the plan review
      - risks the logic and function rows
      - Registered MODE_BIAS, moved one edge after READY falls.
      - RTL testbench (MODE changes in every step, MODE_BIAS never moves while READY is high); whole-circuit MODE run later.
-     - The RTL testbench passes these checks. The logic bench around the model and the whole-circuit MODE run are not built yet; listed.
+     - The logic bench around the model (``signoff sim signoff/wimqfg.toml logic``) changes MODE in every step in both directions and finds MODE_BIAS still while READY is high, with 0 failures in 9019 checks. The whole-circuit run at tt with a MODE edge 1 us after a clock edge (``make mode-edge``, page "Sequencer transients on transistors") passed: READY fell on edge 3, MODE_BIAS moved on edge 4 and READY came back on edge 26 with no glitch.
    * - R9
      - Counting logic on VDD leaks more than the power-down row allows.
      - risks idd_pd
@@ -75,7 +75,7 @@ Findings of the plan review
      - risks wakeup
      - Always-on PD synchroniser resets the gated logic; clamps from PD; unused states return to power-down.
      - RTL testbench (every unused state deposited); whole-circuit wake-up from a dead supply.
-     - The RTL testbench recovers from every unused encoding and the whole-circuit wake-up starts from 0 V. The transistor run with the gated flip-flops started in READY by .ic is not built yet; listed.
+     - The RTL testbench and the logic bench recover from every unused encoding, and the whole-circuit wake-up starts from 0 V. On transistors (``make upset``, page "Sequencer transients on transistors") seq_count started by .ic in the unused encoding 1111 recovered at slow and fast, READY falling at the first edge and returning on edge 24. The start in READY stopped ngspice at its first time point at both corners, because the .ic holds the flip-flops against the synchroniser's reset; it stays a failing case and is listed. A forced unused encoding shows its READY bit until the next clock edge, because the outputs come straight from flip-flop pins.
    * - R11
      - One 20 Hz period after READY costs thousands of clock edges on standard-cell transistors.
      - risks CI time
