@@ -53,7 +53,7 @@ Figures from `signoff run signoff/wimqfg.toml` in the clean-clone CI run of 2026
 
 ## Tools
 
-The project needs the kit (ihp-sg13g2 under `PDK_ROOT`), ngspice, Magic, KLayout (for the layout picture only), Yosys with read_slang, Icarus Verilog, tclsh with tcllib, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff` runs the benches at every corner, checks the drawn core's DRC and LVS and judges every row of the locked limits; only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list in signoff/pending.
+The project needs the kit (ihp-sg13g2 under `PDK_ROOT`), ngspice, Magic, KLayout (the layout picture and the flow's DRC), Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts (under `FLOW_HOME`), tclsh with tcllib, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff` runs the benches at every corner, checks the drawn core's DRC and LVS and judges every row of the locked limits; only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list in signoff/pending.
 
 ## Commands
 
@@ -75,6 +75,11 @@ Build everything from source and run every test, including `signoff run` on each
 | `make crossings` | the ac and wakeup benches at six crossed corners, written to doc/crossings.rst |
 | `make wakeup-mismatch SAMPLES=5 CORNERS="tt slow" JOBS=5` | the wakeup bench on fixed-seed mismatch samples, written to doc/wakeup-mismatch.rst |
 | `make seq-tran` | the sequencer alone on transistors with the front end's always-on gates and header (14 checks) |
+| `make model MODEL_CORNER=tt` | the model bench at one corner: block runs, fitted parameters, the model in Icarus against the transistors' gain |
+| `make logic` | the self-checking logic bench of the sequencer around the model, with its reset test |
+| `make flow`, `make flow-plot` | seq_aon and seq_count through the kit's stock OpenROAD flow at the slow and fast Liberty corners, and the routing pictures |
+| `make mode-edge`, `make upset` | whole-circuit sequencer transients on transistors: a MODE edge 1 us after a clock edge at tt, and seq_count started by .ic in READY and in an unused state at slow and fast, written to doc/sequencer-transients.rst |
+| `make plots` | the datasheet's curves from the last `make test` or `make signoff` run |
 
 ## Layout of the repository
 
@@ -83,8 +88,10 @@ Build everything from source and run every test, including `signoff run` on each
 | ip/ | one hand-written SPICE subcircuit per block (fdda, cmfb, core, caps, fbnet, bias, chan, afe) |
 | layout/ | the Magic Tcl script that draws the core, the own rule script for LU.b and wide-metal spacing, and the layout picture's script |
 | rtl/ | the sequencer, seq_aon and seq_count, and seq_clamp, the RTL model of the hand-drawn clamps |
+| model/ | the real-number SystemVerilog model of the front end (afe_model around the sequencer's RTL, chan_model for the channel) |
+| flow/ | the stock OpenROAD flow's configuration, the two modules' constraints, the flow script and its report reader |
 | syn/ | Yosys synthesis script and the netlist writer, both Tcl |
-| benches/ | ngspice decks, one per bench, and their Tcl post scripts |
+| benches/ | ngspice decks, one per bench, and their Tcl post scripts; the model and logic command benches |
 | tcl/ | the measurement procedures, the noise floor model, the extraction reducer, the crossings and wake-up mismatch runners, the plot writer |
 | tests/ | the RTL testbench, tcltest cases of every Tcl procedure, the planted faults, the test runner |
 | signoff/ | the configurations, the copy of the locked limits, the list of open items, and the configurations for the floor and crossings runs |
