@@ -8,6 +8,7 @@ include mk/device.mk
 include mk/layout.mk
 include mk/wakeup.mk
 include mk/model.mk
+include mk/records.mk
 
 .PHONY: all typical signoff test clean
 
