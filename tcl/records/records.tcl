@@ -193,7 +193,7 @@ proc ::wimqfg::records::model_bench {root corner out} {
     if {![file isfile [file join $folder model_params.svh]]} {
         error "model bench at $corner wrote no model_params.svh"
     }
-    dict create folder $folder figures $figures verdict [lindex [lsearch -all -inline $lines "row model_gain*"] end]
+    dict create folder $folder figures $figures
 }
 
 # one testbench of benches/records on the model in Icarus, run in folder with the parameters

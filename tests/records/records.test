@@ -63,6 +63,17 @@ test band-white {white noise gives its density times the bandwidth} -body {
     near $power 0.2 0.05
 } -result 1
 
+test band-lorentzian {a first-order low-pass noise gives its known band power, most of it near the lower edge} -body {
+    # unit variance with a 1 s time constant holds (2 / pi) (atan(2 pi 150) - atan(2 pi 0.5)) of its power in the band
+    set decay [expr {exp(-1e-3)}]
+    set level 0.0
+    set values [lmap value [gaussian 131072 11] {
+        set level [expr {$decay * $level + sqrt(1.0 - $decay * $decay) * $value}]
+    }]
+    set expected [expr {2.0 / $::pi * (atan(2.0 * $::pi * 150.0) - atan($::pi))}]
+    near [band_power $values 1000.0 0.5 150.0 32768] $expected 0.1
+} -result 1
+
 test band-edge-share {a bin counts for the share of its width inside the band} -body {
     # the 20 Hz bin spans 19.88 to 20.12 Hz, so an edge at 20 Hz keeps half of it
     set values [sine 16384 1000.0 1.0 20.0078125]
@@ -169,6 +180,24 @@ test compression-none {a record that never compresses by 1 dB has no point} -bod
 test compression-start {a reference that is already compressed fails} -body {
     compression_point {1e-3 8e-3} {1.5 2.0} 1.0
 } -returnCodes error -result {the smallest amplitude is already compressed by 1.5 dB}
+
+# runs
+
+test simulate-no-parameters {a run without the model bench's parameter file fails} -setup {
+    set folder [makeDirectory icarus]
+} -body {
+    simulate $root noise_tb [file join $cases absent] $folder
+} -cleanup {
+    removeDirectory icarus
+} -returnCodes error -match glob -result {iverilog failed on noise_tb, see *iverilog.log}
+
+test simulate-no-bench {a testbench that does not exist fails} -setup {
+    set folder [makeDirectory icarus]
+} -body {
+    simulate $root absent_tb $cases $folder
+} -cleanup {
+    removeDirectory icarus
+} -returnCodes error -match glob -result {iverilog failed on absent_tb, see *iverilog.log}
 
 # page
 
