@@ -183,7 +183,7 @@ proc ::wimqfg::records::model_bench {root corner out} {
         exec -ignorestderr signoff sim [file join $root signoff wimqfg.toml] model --corner $corner -j 1 \
             --out $out 2>@1
     } message]
-    set lines [split [string trim $message] \n]
+    set lines [lsearch -all -inline -not -exact [split [string trim $message] \n] "child process exited abnormally"]
     set folder [file join $out spec model $corner]
     if {$status} {
         error "model bench at $corner failed: [lindex $lines end]"
@@ -242,6 +242,10 @@ proc ::wimqfg::records::page_head {} {
     append text "from block runs on transistors. The figures therefore come from the model, not from the transistors. "
     append text "Each section is written by its own make target, which replaces only that section, and states the command "
     append text "and the revision of its run. A corner or a record that failed is listed with its message.\n"
+    foreach {name title} {noise "noise record" ecg "ECG trace" linearity "compression record"} {
+        append text "\n.. begin $name\nThe $title has not been run yet.\n.. end $name\n"
+    }
+    return $text
 }
 
 # reStructuredText list table
@@ -271,11 +275,11 @@ proc ::wimqfg::records::write_section {path head name text} {
         set page [read $channel]
         close $channel
     }
-    set first [string first $begin $page]
-    set last [string first $end $page]
     if {$page eq {}} {
         set page $head
     }
+    set first [string first $begin $page]
+    set last [string first $end $page]
     if {$first >= 0 && $last > $first} {
         set page [string cat [string range $page 0 [expr {$first + [string length $begin] - 1}]] \
             $text [string range $page $last end]]

@@ -227,6 +227,19 @@ test section-garbled {a page with a section's markers out of order fails} -body 
     write_section [file join $cases garbled.rst] "Head\n" noise "first\n"
 } -returnCodes error -match glob -result {*garbled.rst holds the markers of section noise out of order}
 
+test section-order {a new page holds the three sections in order, and a record fills its own} -setup {
+    set path [makeFile {} page.rst]
+    file delete $path
+} -body {
+    write_section $path [page_head] ecg "trace\n"
+    regexp -all -inline {begin [a-z]+\n[^\n]*} [text_of $path]
+} -cleanup {
+    removeFile page.rst
+} -result {{begin noise
+The noise record has not been run yet.} {begin ecg
+trace} {begin linearity
+The compression record has not been run yet.}}
+
 test table-ragged {a table row with a missing cell fails} -body {
     list_table {corner figure} {{tt 1.0} {slow}}
 } -returnCodes error -result {row "slow" has 1 cells for 2 headings}

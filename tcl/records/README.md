@@ -22,7 +22,7 @@ Every list argument must hold plain decimal numbers (`nan`, `inf` and hex are re
 | `compression_point amplitudes compression level` | first amplitude where the compression rises through `level`, linear in between, or an empty string | the smallest amplitude is already compressed by `level` |
 | `model_bench root corner out` | dict of the run folder and the bench's figures | signoff sim fails, or the run printed no `noise_spice_uv`, `noise_fit_uv` or `gain_model_db`, or wrote no model_params.svh |
 | `simulate root bench parameters folder ?overrides?` | the `name = number` lines that the testbench displays | iverilog or vvp fails, or the log holds an error or "never rose" |
-| `write_section path head name text` | nothing; replaces the text between `.. begin NAME` and `.. end NAME`, appending the section, or the page from `head`, when missing | the markers are out of order |
+| `write_section path head name text` | nothing; replaces the text between `.. begin NAME` and `.. end NAME`, starting a missing page from `head` (`page_head` holds every section) and appending a section that is not there | the markers are out of order |
 | `list_table headings rows` | a reStructuredText list table | a row has the wrong number of cells |
 
 `band_power` removes each segment's mean, applies a periodic Hann window, and divides each periodogram by the window's mean square, so that a stationary signal keeps its power. The segments overlap by half. Each bin stands for the frequencies within half a bin width of its centre and counts for the share of that width inside the band, which matters at 0.5 Hz, where the model's leakage noise falls as 1/f^2.
