@@ -106,7 +106,7 @@ set status [catch {
         }
     }
     set settled [baseline_recovery $beats $levels $tolerance [lindex $beats 0]]
-    set step [expr {[lindex $levels 0] - [lindex $levels end]}]
+    set step [expr {[lindex $levels end] - [lindex $levels 0]}]
 
     # plot of the output
     set mvg $plot.mvg
@@ -130,7 +130,8 @@ append text "[format %g $gain_from] s to the end, with an offset and a ramp fitt
 append text "The baseline is the output at the isoelectric instant of each beat (50 ms after the beat starts). "
 append text "It has settled when every later baseline lies within [format %g [expr {1e3 * $tolerance}]] mV "
 append text "(1 % of the R wave at the output) of the last one. "
-append text "The channel's high-pass corners remove the mean of the ECG after fast-settle, which moves the baseline.\n\n"
+append text "Fast-settle stores the input at its release, and the channel's high-pass corners then remove the ECG's own mean, "
+append text "which is not zero, so the baseline moves to a new level after wake-up.\n\n"
 if {$status} {
     append text "The run failed: [string map {\n { }} $message]\n"
 } else {
@@ -138,8 +139,8 @@ if {$status} {
         [list "gain of the trace" [format "%.2f dB" $gain_db]] \
         [list "gain at 20 Hz, model bench" [format "%.2f dB" $model_db]] \
         [list "READY after PD release" [format "%.3f ms" [expr {1e3 * ($ready - $release)}]]] \
-        [list "baseline at the first beat after READY, from the last" [format "%.2f mV" [expr {1e3 * $step}]]] \
-        [list "baseline settled after PD release" [format "%.2f s" [expr {$settled - $release}]]]]
+        [list "baseline step, first beat after READY to the last beat" [format "%.2f mV" [expr {1e3 * $step}]]] \
+        [list "baseline settled, from PD release" [format "%.2f s" [expr {$settled - $release}]]]]
     append text [list_table {figure value} $rows]
     append text ".. image:: plots/[file tail $plot].png\n   :alt: differential output of the model over the 10 s ECG trace\n\n"
 }

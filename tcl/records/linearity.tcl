@@ -58,6 +58,8 @@ append text "and the compression is its fall below the gain at the smallest ampl
 append text "The model's only output limit is the rails: afe_model holds each output between 0 V and VDD, "
 append text "and its channel is linear up to that point. The model therefore compresses only where an output reaches a rail, "
 append text "and the compression of the amplifier's own output stage is not in it. "
+append text "Once each output sits on its own rail the differential output is VDD, so the gain compresses "
+append text "from an input of about VDD over the gain. "
 append text "The specification's swing row is judged on the transistors by the swing bench and not by this record.\n\n"
 if {$status} {
     append text "The run failed: [string map {\n { }} $message]\n"
