@@ -50,7 +50,7 @@ proc plot_mvg {path title xlabel ylabel xs ys} {
     for {set x [expr {ceil($xmin - 1e-3)}]} {$x <= $xmax} {set x [expr {$x + 1.0}]} {
         set px [expr {$left + ($x - $xmin) * $sx}]
         lappend grid "line $px,$top $px,[expr {$top + $plot_height}]"
-        lappend mvg "text-anchor middle" "text $px,[expr {$top + $plot_height + 16}] '[format %g $x]'"
+        lappend mvg "text-anchor middle" "text $px,[expr {$top + $plot_height + 16}] '[format %g [expr {$x == 0 ? 0 : $x}]]'"
     }
     lappend mvg "text [expr {$left + $plot_width / 2}],[expr {$height - 12}] '$xlabel'"
     lappend mvg "push graphic-context" "translate 16,[expr {$top + $plot_height / 2}]" "rotate -90" \
