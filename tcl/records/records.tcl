@@ -179,10 +179,12 @@ proc ::wimqfg::records::compression_point {amplitudes compression level} {
 
 # the model bench at one corner in its own folder: the folder holding model_params.svh and the bench's figures
 proc ::wimqfg::records::model_bench {root corner out} {
+    set here [pwd]
+    cd $root
     set status [catch {
-        exec -ignorestderr signoff sim [file join $root signoff wimqfg.toml] model --corner $corner -j 1 \
-            --out $out 2>@1
+        exec -ignorestderr signoff sim signoff/wimqfg.toml model --corner $corner -j 1 --out $out 2>@1
     } message]
+    cd $here
     set lines [lsearch -all -inline -not -exact [split [string trim $message] \n] "child process exited abnormally"]
     set folder [file join $out spec model $corner]
     if {$status} {
