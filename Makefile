@@ -10,6 +10,7 @@ include mk/wakeup.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/logic.mk
+include mk/records.mk
 
 .PHONY: all typical signoff test clean
 

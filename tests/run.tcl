@@ -28,6 +28,7 @@ step "extraction reducer" {make --no-print-directory test-extract}
 step "model fitting procedures" {make --no-print-directory test-model}
 step "flow report reader" {make --no-print-directory test-flow}
 step "logic bench procedures" {make --no-print-directory test-logic}
+step "records procedures" {make --no-print-directory test-records}
 foreach config $argv {
     step "signoff run $config" [list signoff run $config]
 }

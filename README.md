@@ -80,6 +80,9 @@ Build everything from source and run every test, including `signoff run` on each
 | `make flow`, `make flow-plot` | seq_aon and seq_count through the kit's stock OpenROAD flow at the slow and fast Liberty corners, and the routing pictures |
 | `make mode-edge`, `make upset` | whole-circuit sequencer transients on transistors: a MODE edge 1 us after a clock edge at tt, and seq_count started by .ic in READY and in an unused state at slow and fast, written to doc/sequencer-transients.rst |
 | `make plots` | the datasheet's curves from the last `make test` or `make signoff` run |
+| `make model-noise` | a long noise record on the model at three corners against .noise, written to doc/model-records.rst |
+| `make model-ecg` | a 10 s ECG trace with wake-up on the model, its gain and baseline recovery, with a plot |
+| `make model-linearity` | 20 Hz gain compression on the model |
 
 ## Layout of the repository
 
