@@ -44,6 +44,8 @@ cready ready 0 10f
 
 .control
 set num_threads=1
+* time steps below 1e-14 s near the clock edges need every digit to stay increasing in the record
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 run

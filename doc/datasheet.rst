@@ -1,7 +1,7 @@
 wimqfg datasheet
 ================
 
-wimqfg is one channel of a biopotential front end for ECG and EMG on IHP SG13G2. It takes two electrodes through on-chip input capacitors, amplifies their difference by 40 dB and drives a fully differential output at VDD/2 into a 2 pF ADC sampling load. It runs from 0.8 to 1.0 V at 0 to 70 C, draws its bias from a 100 nA reference current, and powers down to leakage between recordings. The core (the amplifier with its common-mode feedback) is drawn; every figure below comes from ngspice with the core's extracted netlist and the other blocks as schematics with estimated wire loads, and none from the real-number model, which does not exist yet.
+wimqfg is one channel of a biopotential front end for ECG and EMG on IHP SG13G2. It takes two electrodes through on-chip input capacitors, amplifies their difference by 40 dB and drives a fully differential output at VDD/2 into a 2 pF ADC sampling load. It runs from 0.8 to 1.0 V at 0 to 70 C, draws its bias from a 100 nA reference current, and powers down to leakage between recordings. The core (the amplifier with its common-mode feedback) is drawn. Every circuit figure below comes from ngspice with the core's extracted netlist and the other blocks as schematics with estimated wire loads. A real-number SystemVerilog model of the whole front end, fitted to block runs at each corner, is provided for chip-level simulation, and the sequencer has been taken through the kit's stock OpenROAD flow.
 
 Pins
 ----
@@ -77,10 +77,17 @@ The sequencer has an always-on part on VDD and a counting part on VDDL (seq_coun
 
 A MODE change while awake lowers READY and raises FS_GATE and FS on one edge, moves MODE_BIAS on the next and reruns the settle steps. The bias-settle count is 16, up from the plan's 4, because the output common mode settles only 0.5 ms after PD release at the slow corner and VCM must charge both A nodes through fast-settle before it is released (see the note on VCM released before it had charged the A nodes).
 
+Power-down and mode changes
+---------------------------
+
+PD is asynchronous. Raising it at any step opens the logic header, so seq_count loses its supply, and the hand-drawn clamps on VDD take BIAS_EN, FS_GATE and READY low, FS high and both outputs to VSS within a clock period. The bias dividers, VPR and the reset buffer are switched off, and the IREF pin stays sunk by its diode so that it neither floats nor draws from VDD. What remains is leakage (the supply current in power-down below). CLK may keep running, because it is gated at its first gate by BIAS_EN. PD must be high while VDD ramps. After PD falls, the PD-release synchroniser takes two clock edges to release seq_count from reset, and the wake-up sequence above follows. A PD pulse shorter than a clock period returns the sequencer to power-down and then through the whole sequence.
+
+MODE is synchronised and compared in every awake step. A change lowers READY and raises FS_GATE and FS on one edge, moves MODE_BIAS (the bias bank's only view of MODE) on the next, and reruns the settle steps, so that READY is never high while the bias changes. EMG mode triples IB1, IB2 and IB3, which raises the supply current and the upper corner.
+
 Results
 -------
 
-The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of 2026-12-25, with the drawn core's extraction in every bench (reduced for speed as the note on transients on the extracted core describes) and the other blocks as schematics with estimated wire loads, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The CMRR and the output common mode are the worst of 20 fixed-seed mismatch samples at tt. No figure comes from the model. The margins with fast-settle held are from ``signoff sim`` of the stability bench on the same design.
+The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of 820e648 on 2026-12-25, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The source column says what was simulated: "extracted" is the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes) with the other blocks as schematics with estimated wire loads, "model" is the real-number model fitted at that corner, "RTL" is the sequencer's RTL in Icarus and "flow" is the stock OpenROAD flow at the kit's Liberty corners. The CMRR and the output common mode are the worst of 20 fixed-seed mismatch samples at tt. The margins with fast-settle held are printed by the stability bench beside the locked ones.
 
 .. list-table::
    :header-rows: 1
@@ -90,91 +97,153 @@ The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI r
      - tt
      - slow
      - fast
+     - source
    * - gain at 20 Hz, ECG / EMG (dB)
      - 39.5 to 40.5
      - 40.10 / 40.18
      - 40.10 / 40.09
      - 39.74 / 40.07
+     - extracted
    * - upper -3 dB corner, ECG / EMG (Hz)
      - 150 / 1000
      - 1124 / 2469
      - 1087 / 2312
      - 1100 / 2493
+     - extracted
    * - lower -3 dB corner, ECG / EMG (Hz)
      - 1 (project row)
      - 0.077 / 0.139
      - 0.059 / 0.106
      - 0.903 / 0.841
+     - extracted
    * - input noise, 0.5 to 150 Hz (uVrms)
      - 4
      - 33.2
      - 25.2
      - 81.2
-   * - CMRR at 50 Hz, worst sample (dB)
+     - extracted, .noise
+   * - CMRR at 50 Hz, worst of 20 samples (dB)
      - 66
      - 71.0
      -
      -
-   * - output common mode from VDD/2, worst sample (mV)
+     - extracted, mismatch
+   * - output common mode from VDD/2, worst of 20 samples (mV)
      - 20 (project row)
      - 35.3
      -
      -
+     - extracted, mismatch
    * - wake-up (ms)
      - 2
      - not settled
      - not settled
      - not settled
+     - extracted, whole circuit
    * - supply current awake, ECG (uA)
      - 8 (tt)
      - 4.84
      -
-     -
+     - 5.49 (printed)
+     - extracted, whole circuit
    * - supply current in power-down (nA)
      - 50 (fast)
-     -
+     - 6.2 (printed)
      -
      - 45.5
+     - extracted, whole circuit
    * - phase margin, ECG / EMG (deg)
      - 55
-     - 90.9 / 91.0
+     - 90.9 / 90.9
      - 90.9 / 91.1
      - 93.2 / 91.1
+     - extracted
    * - CMFB phase margin, ECG / EMG (deg)
      - 55
      - 73.4 / 83.2
      - 78.1 / 90.2
      - 69.0 / 75.2
+     - extracted
    * - margins with fast-settle held, differential ECG / EMG (deg)
      - printed
-     - 55.5 / 49.1
-     - 62.3 / 70.2
-     - 58.8 / 50.2
+     - 55.3 / 48.9
+     - no point / 70.2
+     - 58.6 / 50.1
+     - extracted
    * - margins with fast-settle held, CMFB ECG / EMG (deg)
      - printed
-     - 83.5 / 88.3
-     - 78.7 / 91.1
-     - 64.8 / 85.2
+     - 83.5 / 88.2
+     - no point / 91.1
+     - 64.9 / 85.1
+     - extracted
    * - largest 20 Hz input with less than 1 dB compression (mV peak)
      - 4 (project row)
      - 7.13
      - 6.44
      - 6.06
+     - extracted
    * - whole-circuit transient gain (dB)
      - 39.5 to 40.5
      - 40.11
      - 40.11
      - 39.70
+     - extracted, whole circuit
+   * - core open-loop gain, core alone (dB)
+     - 45 (signoff/core.toml)
+     - 59.8
+     - 60.7
+     - 50.0
+     - extracted
+   * - model against transistors, ECG gain at 20 Hz (dB)
+     - 0.3
+     - 0.0036
+     - 0.0035
+     - 0.0028
+     - model and extracted
+   * - logic bench failures / checks / unknown outputs after reset
+     - 0 / at least 1 / 0
+     - 0 / 9019 / 0
+     -
+     -
+     - RTL around the model
+   * - sequencer violations after routing
+     - 0
+     - 0
+     -
+     -
+     - flow
+   * - sequencer setup / hold slack, 5 % derate (ns)
+     - 0
+     -
+     - 27464.440 / 0.368
+     - 27465.188 / 0.094
+     - flow, Liberty 1.08 V 125 C / 1.32 V -40 C
 
-"Not settled" means the differential output was still 213, 67 and 278 mV from the reference instance at the end of the record at tt, slow and fast. The margins with fast-settle held are printed beside the locked ones; the differential margin in EMG mode falls to 49 and 50 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
+"Not settled" means the differential output was still 211, 79.9 and 278 mV from the reference instance at the end of the record at tt, slow and fast (the slow figure from a rerun of the CI run's deck, as the note on whole-circuit benches past the run time limit describes). The differential margin in EMG mode falls to about 50 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
 
-The power-down current at fast, 45.5 nA, splits into 19.6 nA in the PD-release synchroniser (standard cells on VDD), 1.6 nA in the hand-drawn always-on gates, 0.6 nA through the logic header and 23.6 nA in the channel, of which 20.2 nA in the drawn core (the supply bench prints every path). The supply current awake is 5.49 uA at fast; its row holds at tt only.
+The power-down current at fast, 45.5 nA, splits into 19.6 nA in the PD-release synchroniser (standard cells on VDD), 1.6 nA in the hand-drawn always-on gates, 0.6 nA through the logic header and 23.6 nA in the channel, of which 20.2 nA in the drawn core (the supply bench prints every path).
 
 The operating point of the high-impedance nodes at the three corners is printed by the floor bench (``make floor``, on the schematic): each gate carries 4.3 pA of tunnelling current at tt and 14.6 pA at fast, which its leakers take to VGB, and an open reset carries 1.3 fA at tt and 0.51 pA at fast.
 
-The curves below are drawn by tcl/plot/plot.tcl (``make plots``) from the ac and wakeup benches of a signoff run at tt.
+Beyond the locked corners
+-------------------------
 
-.. image:: plots/ac_gain.png
+The wakeup bench was run on five fixed-seed mismatch samples at tt and at slow (``make wakeup-mismatch``, page "Wake-up on mismatch samples", on the core's schematic). None of the ten samples met the row. READY came at the counted edge every time, and the differential output was still 198 to 217 mV (tt) and 40 to 113 mV (slow) from its own reference at the end of the record, as on the nominal run.
+
+The ac and wakeup benches were run once at six crossed corners (``make crossings``, page "Corner crossings"): the gains and the upper corners met their rows at all six. The lower corner missed the project's 1 Hz at 0.8 V and 70 C, 2.05 Hz in EMG mode at ss and 1.82 and 2.86 Hz in ECG and EMG mode at ff, and is listed in signoff/pending. The wake-up output did not settle at any crossing, ending 40 to 280 mV from its reference, as at the locked corners.
+
+The sequencer's transient on transistors with a MODE edge 1 us after a clock edge (tt) and with seq_count started in the unused encoding 1111 (slow and fast) passed; the start in READY by .ic did not run (page "Sequencer transients on transistors").
+
+Curves
+------
+
+The curves are drawn by tcl/plot/plot.tcl (``make plots``) from the ac, noise and wakeup benches of the CI run above.
+
+.. image:: plots/ac_gain_ecg.png
+
+.. image:: plots/ac_gain_emg.png
+
+.. image:: plots/noise_density.png
 
 .. image:: plots/wakeup_differential.png
 
@@ -184,6 +253,11 @@ Area
 ----
 
 The drawn core measures 246.0 um x 299.2 um (73,610 um², 0.074 mm², from ``signoff run signoff/core.toml`` in the CI run), most of it the CMFB's rhigh chains. The capacitors stay on their kit models: Cin 2 x 61.8 pF, C2 2 x 61.2 pF, Cq 4 x 80 pF, Cc 2 x 18 pF and the small ones make about 605 pF, 0.40 mm² of cap_cmim at 1.5 fF/um². The bias bank, the gain network's pseudo-resistors and switches and the sequencer add about 0.02 mm². The channel is therefore about 0.5 mm² before routing, dominated by Cq, Cin and C2. The note on the noise floor of the input states the area budget behind the size of Cq.
+
+Real-number model
+-----------------
+
+afe_model (model/afe_model.sv, with model/chan_model.sv) has the front end's pins, with real inputs and outputs in volts, and contains the sequencer's own RTL, so READY and the clamps follow the same counts as the transistors. Its parameters (the gain network's capacitances and parasitics, the amplifier's open-loop gains and pole in each mode, the pseudo-resistor conductances, the output common mode and its time constant, and the 1/f^2, 1/f and white parts of the input-referred noise) default to the values fitted at tt, and the model bench (``make model MODEL_CORNER=slow``) writes them for any corner as model_params.svh. The model reproduces the transistors' ECG gain at 20 Hz within the model_gain row. Computed from the parameters that the model bench fitted at tt (``signoff sim signoff/wimqfg.toml model --corner tt``), its upper corners come to 1134 Hz (ECG) and about 2530 Hz (EMG) against the ac bench's 1124 and 2469 Hz, and its B-side lower corner to about 0.17 Hz against the ac bench's 0.077 Hz. No row compares the corners, so the model's lower corners must not be used to judge the high-pass response. Its noise is a seeded source shaped to the .noise fit, so any noise record of the model is an estimate from .noise, not a transient noise simulation. Long records on the model (noise, a 10 s ECG trace, gain compression) are on the page "Long records on the model". The model compiles in Icarus Verilog 13 with ``iverilog -g2012``, with its files ahead of the RTL so that their timescale applies to every module.
 
 Known limits
 ------------

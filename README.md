@@ -15,11 +15,11 @@ wimqfg is one channel of a power-gated biopotential front end for a wearable ECG
   CLK, PD, MODE ── seq_aon + hand-drawn clamps (VDD), seq_count (VDDL) ── BIAS_EN, MODE_BIAS, FS_GATE, FS, READY
 ```
 
-The core (the amplifier with its common-mode feedback) is drawn by a Magic script and signs off on its own (signoff/core.toml: DRC, LVS and an open-loop gain row). Every bench of the channel simulates the core's extraction; the capacitors, the gain network, the bias bank and the sequencer are simulated from their schematics with estimated wire loads. The input-referred noise is far above the specification's 4 uVrms: the kit's thin-oxide input devices tunnel picoamperes into the quasi-floating gates, and the note on the noise floor of the input computes a floor of 30 to 45 uVrms for this input on this kit. The wake-up row and the output common-mode row are not met either. Every miss is in signoff/pending with its figure and the note that records its attempts.
+The core (the amplifier with its common-mode feedback) is drawn by a Magic script and signs off on its own (signoff/core.toml: DRC, LVS and an open-loop gain row). Every bench of the channel simulates the core's extraction; the capacitors, the gain network, the bias bank and the sequencer are simulated from their schematics with estimated wire loads. The input-referred noise is far above the specification's 4 uVrms: the kit's thin-oxide input devices tunnel picoamperes into the quasi-floating gates, and the note on the noise floor of the input computes a floor of 30 to 45 uVrms for this input on this kit. The wake-up row and the output common-mode row are not met either, and the lower corner misses its project row at 0.8 V and 70 C outside the locked corners. Every miss is in signoff/pending with its figure and the note that records its attempts.
 
 ## Results
 
-Figures from `signoff run signoff/wimqfg.toml` in the clean-clone CI run of 2026-12-25 (28 minutes on 8 cores), with the drawn core's extraction in every bench and the other blocks as schematics with estimated wire loads. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives.
+Figures from `signoff run` in the clean-clone CI run of revision 820e648 on 2026-12-25 (15 minutes on 8 cores), with the drawn core's extraction in every circuit bench and the other blocks as schematics with estimated wire loads. The model row compares the real-number model, fitted to block runs at each corner, with the transistors; the logic rows come from the sequencer's RTL around the model in Icarus, and the flow rows from the kit's stock OpenROAD flow at the kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty corners with a 5 % derate. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives.
 
 | row | limit | tt | slow | fast | state |
 | --- | --- | --- | --- | --- | --- |
@@ -43,11 +43,15 @@ Figures from `signoff run signoff/wimqfg.toml` in the clean-clone CI run of 2026
 | outcm (mV, project row, worst of 20 samples) | at most 20 | 35.3 | | | missed |
 | swing (mV peak, project row) | at least 4 | 7.13 | 6.44 | 6.06 | met |
 | core_gain (dB, signoff/core.toml, extracted core alone) | at least 45 | 59.8 | 60.7 | 50.0 | met |
-| model_gain, logic_*, flow_* | | | | | not built yet |
+| model_gain (dB, model against transistors, ECG gain at 20 Hz) | at most 0.3 | 0.0036 | 0.0035 | 0.0028 | met |
+| logic_failures, logic_checks (logic bench) | 0, at least 1 | 0, 9019 | | | met |
+| logic_reset (unknown outputs after reset, Icarus) | 0 | 0 | | | met |
+| flow_violations (both sequencer modules routed) | 0 | 0 | | | met |
+| flow setup / hold slack (ns, worse module) | at least 0 | | 27464.440 / 0.368 | 27465.188 / 0.094 | met |
 
-"Not settled" means that the differential output was still more than 10 mV from the reference instance at the end of the record (213, 67 and 278 mV at tt, slow and fast): the held-off B-side pseudo-resistors carry each B node's leakage with drops that differ between P and N, which fast-settle cannot store.
+"Not settled" means that the differential output was still more than 10 mV from the reference instance at the end of the record (211 and 278 mV at tt and fast in the CI run; 79.9 mV at slow from a rerun of that run's deck, because its record there held two rows with the same printed time, which the note on whole-circuit benches past the run time limit describes): the held-off B-side pseudo-resistors carry each B node's leakage with drops that differ between P and N, which fast-settle cannot store.
 
-![closed-loop gain at tt](doc/plots/ac_gain.png)
+![closed-loop gain, ECG mode, three corners](doc/plots/ac_gain_ecg.png)
 
 ![drawn core](doc/plots/core_layout.png)
 
