@@ -80,7 +80,7 @@ A MODE change while awake lowers READY and raises FS_GATE and FS on one edge, mo
 Power-down and mode changes
 ---------------------------
 
-PD is asynchronous. Raising it at any step opens the logic header, so seq_count loses its supply, and the hand-drawn clamps on VDD take BIAS_EN, FS_GATE and READY low, FS high and both outputs to VSS within a clock period. The bias dividers, VPR and the reset buffer are switched off, and the IREF pin stays sunk by its diode so that it neither floats nor draws from VDD. What remains is leakage (the supply current in power-down below). CLK may keep running, because it is gated at its first gate by BIAS_EN. PD must be high while VDD ramps. After PD falls, the PD-release synchroniser takes two clock edges to release seq_count from reset, and the wake-up sequence above follows. A PD pulse shorter than a clock period returns the sequencer to power-down and then through the whole sequence.
+PD is asynchronous. Raising it at any step opens the logic header, so seq_count loses its supply, and the hand-drawn clamps on VDD take BIAS_EN, FS_GATE and READY low, FS high and both outputs to VSS at once, without the clock. The bias dividers, VPR and the reset buffer are switched off, and the IREF pin stays sunk by its diode so that it neither floats nor draws from VDD. What remains is leakage (the supply current in power-down below). CLK may keep running, because it is gated at its first gate by BIAS_EN. PD must be high while VDD ramps. After PD falls, the PD-release synchroniser takes two clock edges to release seq_count from reset, and the wake-up sequence above follows. A PD pulse shorter than a clock period returns the sequencer to power-down and then through the whole sequence.
 
 MODE is synchronised and compared in every awake step. A change lowers READY and raises FS_GATE and FS on one edge, moves MODE_BIAS (the bias bank's only view of MODE) on the next, and reruns the settle steps, so that READY is never high while the bias changes. EMG mode triples IB1, IB2 and IB3, which raises the supply current and the upper corner.
 
@@ -264,6 +264,6 @@ Known limits
 
 The input-referred noise is set by the quasi-floating gates. The kit's 2 nm gate oxide tunnels 4 pA (27 C) to 15 pA (70 C, fast) into each gate, and its shot noise, the leakers' noise and the input devices' flicker below the gate's corner give a floor of about 30 uVrms at tt and 45 uVrms at fast for any input-device area and Cq within the area budget (the note on the noise floor of the input). The specification's 4 uVrms is out of reach with this input on this kit.
 
-Fast-settle cannot store the DC state that leakage sets. The B-side pseudo-resistors are held off so that the lower corner stays below 1 Hz at 70 C, and they carry each B node's junction and tunnelling current with a drop that differs between P and N. With the wakeup bench's deliberate asymmetry the settled output lies 67 to 278 mV from what fast-settle stores, and it gets there over the seconds of the B-side corner (the note on wake-up against an offset that leakage sets). On a real part the same mechanism sets the output offset before trim.
+Fast-settle cannot store the DC state that leakage sets. The B-side pseudo-resistors are held off so that the lower corner stays below 1 Hz at 70 C, and they carry each B node's junction and tunnelling current with a drop that differs between P and N. With the wakeup bench's deliberate asymmetry the settled output lies 80 to 278 mV from what fast-settle stores, and it gets there over the seconds of the B-side corner (the note on wake-up against an offset that leakage sets). On a real part the same mechanism sets the output offset before trim.
 
 The output common mode lies up to 35 mV from VDD/2 on mismatch samples, beyond the 20 mV of the wake-up definition (the note on the output common mode on mismatch samples).
