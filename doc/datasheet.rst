@@ -87,7 +87,7 @@ MODE is synchronised and compared in every awake step. A change lowers READY and
 Results
 -------
 
-The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of 820e648 on 2026-12-25, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The source column says what was simulated: "extracted" is the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes) with the other blocks as schematics with estimated wire loads, "model" is the real-number model fitted at that corner, "RTL" is the sequencer's RTL in Icarus and "flow" is the stock OpenROAD flow at the kit's Liberty corners. The CMRR and the output common mode are the worst of 20 fixed-seed mismatch samples at tt. The margins with fast-settle held are printed by the stability bench beside the locked ones.
+The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of 6b9be47 on 2026-12-25, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The source column says what was simulated: "extracted" is the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes) with the other blocks as schematics with estimated wire loads, "model" is the real-number model fitted at that corner, "RTL" is the sequencer's RTL in Icarus and "flow" is the stock OpenROAD flow at the kit's Liberty corners. The CMRR and the output common mode are the worst of 20 fixed-seed mismatch samples at tt. The margins with fast-settle held are printed by the stability bench beside the locked ones.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI r
      - 27465.188 / 0.094
      - flow, Liberty 1.08 V 125 C / 1.32 V -40 C
 
-"Not settled" means the differential output was still 211, 79.9 and 278 mV from the reference instance at the end of the record at tt, slow and fast (the slow figure from a rerun of the CI run's deck, as the note on whole-circuit benches past the run time limit describes). The differential margin in EMG mode falls to about 50 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
+"Not settled" means the differential output was still 211, 79.9 and 278 mV from the reference instance at the end of the record at tt, slow and fast. The differential margin in EMG mode falls to about 50 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
 
 The power-down current at fast, 45.5 nA, splits into 19.6 nA in the PD-release synchroniser (standard cells on VDD), 1.6 nA in the hand-drawn always-on gates, 0.6 nA through the logic header and 23.6 nA in the channel, of which 20.2 nA in the drawn core (the supply bench prints every path).
 

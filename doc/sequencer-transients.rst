@@ -81,4 +81,4 @@ Run by ``make upset`` (``signoff sim signoff/logic/transients.toml upset --corne
      - 0.79996
      - 0.99989
 
-The start in READY (unused = 0, revision 499eba2) failed at both corners. ngspice stopped at its first time point with "Timestep too small; initial timepoint: trouble with xdut.xch.xcaps.xdap.xdpwdnw", so it gave no figure. The .ic values of that case hold seq_count's slave nodes against the reset that rst_n asserts on every flip-flop of seq_count, and a 20 us trial at slow of the same deck without any .ic line ran past its first time point, so the failure lies in the start that the .ic lines set. Whether a READY state survives the first instants of that reset on transistors is therefore not shown by this run. The deck was not run at tt.
+The start in READY (unused = 0, revision 499eba2) failed at both corners. ngspice stopped at its first time point with "Timestep too small; initial timepoint: trouble with xdut.xch.xcaps.xdap.xdpwdnw", so it gave no figure. The .ic values of that case hold seq_count's slave nodes against the reset that rst_n asserts on every flip-flop of seq_count, and a 20 us trial at slow of the same deck without any .ic line ran past its first time point, so the failure lies in the start that the .ic lines set. Whether a READY state survives the first instants of that reset on transistors is therefore not shown by this run. The deck was not run at tt. A second attempt on a copy of the deck with the solver settings of the note on whole-circuit benches past the run time limit (chgtol 1e-15 with KLU), at slow and fast with `signoff sim signoff/logic/transients.toml upset --at unused=0` (revision 6b9be47), stopped at the first time point in the same way, now at the inner diode of the same well's isolbox.

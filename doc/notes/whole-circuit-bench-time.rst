@@ -73,4 +73,4 @@ The wakeup row is not met either way. Its slow figure moved with the reference i
 
 In those runs the ecg deck took 629 to 658 s (43,000 time steps against 81,000), the supply deck 674 s at tt and 717 s at fast, and the wakeup deck 555 to 579 s.
 
-With these settings the time steps near the clock edges fall below 1e-14 s, and in the CI run of revision 820e648 the slow wakeup record held two rows whose times printed alike at ngspice's default of 11 digits, which the post script refuses as a time that does not increase. The ecg and wakeup decks now print 15 digits (`set numdgt=15`). The slow wakeup deck of that run, rerun with 15 digits, wrote 18,608 rows with every time increasing (smallest step 8.7e-15 s), and ended 79.9 mV from its reference.
+With these settings the time steps near the clock edges fall below 1e-14 s, and in the CI run of revision 820e648 the slow wakeup record held two rows whose times printed alike at ngspice's default of 11 digits, which the post script refuses as a time that does not increase. The ecg and wakeup decks now print 15 digits (`set numdgt=15`). The slow wakeup deck of that run, rerun with 15 digits, wrote 18,608 rows with every time increasing (smallest step 8.7e-15 s), and ended 79.9 mV from its reference. The CI run of revision 6b9be47, with 15 digits in both decks, read every record and gave the same 79.9 mV at slow. In that run, the whole CI took 13 min 50 s on 8 cores, and its longest runs were the supply bench at fast (718 s) and the ecg bench at slow (650 s).

@@ -19,7 +19,7 @@ The core (the amplifier with its common-mode feedback) is drawn by a Magic scrip
 
 ## Results
 
-Figures from `signoff run` in the clean-clone CI run of revision 820e648 on 2026-12-25 (15 minutes on 8 cores), with the drawn core's extraction in every circuit bench and the other blocks as schematics with estimated wire loads. The model row compares the real-number model, fitted to block runs at each corner, with the transistors; the logic rows come from the sequencer's RTL around the model in Icarus, and the flow rows from the kit's stock OpenROAD flow at the kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty corners with a 5 % derate. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives.
+Figures from `signoff run` in the clean-clone CI run of revision 6b9be47 on 2026-12-25 (14 minutes on 8 cores), with the drawn core's extraction in every circuit bench and the other blocks as schematics with estimated wire loads. The model row compares the real-number model, fitted to block runs at each corner, with the transistors; the logic rows come from the sequencer's RTL around the model in Icarus, and the flow rows from the kit's stock OpenROAD flow at the kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty corners with a 5 % derate. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives.
 
 | row | limit | tt | slow | fast | state |
 | --- | --- | --- | --- | --- | --- |
@@ -49,7 +49,7 @@ Figures from `signoff run` in the clean-clone CI run of revision 820e648 on 2026
 | flow_violations (both sequencer modules routed) | 0 | 0 | | | met |
 | flow setup / hold slack (ns, worse module) | at least 0 | | 27464.440 / 0.368 | 27465.188 / 0.094 | met |
 
-"Not settled" means that the differential output was still more than 10 mV from the reference instance at the end of the record (211 and 278 mV at tt and fast in the CI run; 79.9 mV at slow from a rerun of that run's deck, because its record there held two rows with the same printed time, which the note on whole-circuit benches past the run time limit describes): the held-off B-side pseudo-resistors carry each B node's leakage with drops that differ between P and N, which fast-settle cannot store.
+"Not settled" means that the differential output was still more than 10 mV from the reference instance at the end of the record (211, 79.9 and 278 mV at tt, slow and fast): the held-off B-side pseudo-resistors carry each B node's leakage with drops that differ between P and N, which fast-settle cannot store.
 
 ![closed-loop gain, ECG mode, three corners](doc/plots/ac_gain_ecg.png)
 
