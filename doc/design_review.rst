@@ -81,7 +81,7 @@ Findings of the plan review
      - risks CI time
      - The ecg bench stops its clock a few cycles after READY.
      - CI time of the ecg bench.
-     - The ecg and wakeup benches stop their clocks 28 periods in. The standard cells still need tight tolerances (see the note on simulator settings), so the ecg bench took 887 s at slow and the supply bench, whose clock runs throughout, 964 s at fast, in a whole CI run of 16.3 to 16.7 minutes on 8 cores.
+     - The ecg and wakeup benches stop their clocks a few periods after READY. On the extracted core the ecg bench at tt came within four minutes of signoff's 30-minute run limit and ran out of time on a slower machine (the note on whole-circuit benches past the run time limit). With chgtol 1e-15, the KLU solver and a 2 us step limit on the ecg record, the CI run of 6b9be47 took 13 min 50 s on 8 cores, its longest runs the supply bench at fast (718 s) and the ecg bench at slow (650 s).
 
 Cases found later by reading the plan
 -------------------------------------
@@ -101,7 +101,7 @@ Cases found later by reading the plan
    * - C2
      - The wake-up run has no differential error to settle, so its 10 mV test cannot fail.
      - Both the waking and the reference instance get a 2.5 mV input-pair offset and unequal P and N resets, set in the wakeup bench.
-     - The bench now makes its asymmetry with a B-side fast-settle switch ten times wider on the P side, outside the drawn core, and the settled output lies far from zero (−215 mV at tt). The output ends 213, 67 and 278 mV from the reference at tt, slow and fast in the CI run; open and listed (F3). The bias-settle count is 16, set from the slow-corner run, where the output common mode settles 0.5 ms after PD release.
+     - The bench now makes its asymmetry with a B-side fast-settle switch ten times wider on the P side, outside the drawn core, and the settled output lies far from zero (−215 mV at tt). The output ends 211, 79.9 and 278 mV from the reference at tt, slow and fast in the CI run of 6b9be47; open and listed (F3). The bias-settle count is 16, set from the slow-corner run, where the output common mode settles 0.5 ms after PD release.
    * - C3
      - The CMFB loop closes inside the drawn core, so a probe at the core's outputs cannot open it.
      - The core has CMFB sense inputs of its own (SNP, SNN), joined to the outputs outside the core; the stability probe sits in that connection with the load and Miller caps on the amplifier side.
@@ -109,11 +109,11 @@ Cases found later by reading the plan
    * - C4
      - One stock-flow run cannot build a sequencer on two supplies.
      - The sequencer is two modules, seq_aon on VDD and seq_count on VDDL, each synthesised on its own with its own supply pins.
-     - Fixed in the RTL and synthesis; only the synchroniser of the always-on part is synthesised now, its clamps being drawn by hand (F7). The flow script is not built yet and must run both modules and report the worse figures.
+     - Fixed in the RTL and synthesis; only the synchroniser of the always-on part is synthesised now, its clamps being drawn by hand (F7). flow/flow.tcl runs both modules through the kit's stock OpenROAD flow, each on its own supply (seq_count's net renamed VDDL), and reports the worse: 0 violations and no negative slack at the slow and fast Liberty corners with a 5 % derate (flow rows, CI run of 6b9be47).
    * - C5
      - Waking in EMG mode, or a MODE change before READY, is undefined.
      - In every awake step the synchronised MODE is compared with MODE_BIAS and a difference restarts settling before READY can rise; BIAS loads MODE.
-     - Fixed in the RTL and checked by the RTL testbench in every step; the logic bench around the model is not built yet.
+     - Fixed in the RTL and checked by the RTL testbench in every step, and by the logic bench around the model, which wakes in both modes and changes MODE in every step (0 failures in 9019 checks, CI run of 6b9be47).
 
 Findings of the first-cut review
 --------------------------------
