@@ -41,7 +41,7 @@ The time went into the clock edges. Each edge of the standard cells on transisto
      - 33
      - timestep too small at 130 us
 
-Clock edges of 1.9 ns in place of 15 ns took as many steps, so the slow edge was not the cause. Every run that stopped did so at the NWell-to-substrate diode of the A well (the kit's `dsub_mod` behind its 500 kOhm series resistance) within the first clock edges after PD release. A step limit of 10 us stopped the full-length ecg deck in the same way at every corner, with `chgtol` 1e-15 or 1e-16, and with `itl4=100` as well.
+Clock edges of 1.9 ns in place of 15 ns took as many steps, so the slow edge was not the cause. Every run that stopped did so at the NWell-to-substrate diode of the A well (the kit's `dsub_mod` behind its 500 kOhm series resistance) within the first clock edges after PD release. A step limit of 10 us stopped the full-length ecg deck in the same way at every corner, with `chgtol` 1e-15 or 1e-16, and at tt also with `itl4=100`.
 
 The ecg, supply and wakeup decks now run with `chgtol=1e-15` and KLU, and the ecg deck with a 2 us step limit (`.tran 2u`). Full-length runs of the new decks at their corners (copies of the decks that signoff wrote for revision e5eb904, six to nine runs sharing the machine with other work) gave the same figures as before:
 
