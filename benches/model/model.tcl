@@ -53,9 +53,8 @@ proc spice {name {overrides {}} {tag {}}} {
             error "$run: [string trim $line], see $log"
         }
     }
-    if {[string first "\nop\n" $body] >= 0} {
-        require_dc_op $log
-    }
+    # every analysis starts from an operating point
+    require_dc_op $log
     read_figures $log
 }
 
