@@ -32,7 +32,7 @@ cln outn 0 2p
 cready ready 0 10f
 
 * the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge;
-* a 10 us step limit stopped the run with a timestep too small at a well diode after the first clock edges
+* the 1 us step limit stays: 10 us stopped the ecg deck with a timestep too small at a well diode
 .option method=gear reltol=1e-4 itl1=1000 chgtol=1e-15 trtol=1 gmin=1e-14 klu
 .save v(vdd) v(ready) v(outp) v(outn) i(vdd)
 .save @n.xdut.xhdr.nsg13_lv_pmos[ids] @r.xdut.xrs.r1[i] @r.xdut.xrk.r1[i] @r.xdut.xrc.r1[i]

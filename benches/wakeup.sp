@@ -54,7 +54,7 @@ clnr routn 0 2p
 .nodeset v(xref.gap)={0.11*vdd+0.1} v(xref.gan)={0.11*vdd+0.1} v(xref.gbp)={0.11*vdd+0.1} v(xref.gbn)={0.11*vdd+0.1}
 
 * the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge;
-* a 10 us step limit stopped the run with a timestep too small at a well diode after the first clock edges
+* the 1 us step limit stays: 10 us stopped the ecg deck with a timestep too small at a well diode
 .option method=gear reltol=1e-4 itl1=1000 chgtol=1e-15 trtol=1 gmin=1e-14 klu
 .save v(vdd) v(pd) v(ready) v(outp) v(outn) v(routp) v(routn) v(vddr) v(xref.vcm) v(xref.ap) v(xref.bp)
 .tran 1u {t_pd+2.6m}
