@@ -1,40 +1,41 @@
 `timescale 1ns / 1ps
 
 module chan_model #(
-  parameter real VDD = 0.9,
-  parameter real STEP = 10.0e-6,
+  // every value is set by afe_model
+  parameter real VDD,
+  parameter real STEP,
 
   // gain network and node capacitances, F
-  parameter real CIN = 61.81e-12,
-  parameter real CF  = 0.601e-12,
-  parameter real C2  = 61.27e-12,
-  parameter real CPA = 0.95e-12,
-  parameter real CPB = 0.95e-12,
+  parameter real CIN,
+  parameter real CF,
+  parameter real C2,
+  parameter real CPA,
+  parameter real CPB,
 
   // open-loop gain from the A and B inputs and its pole, Hz
-  parameter real GAIN_A_ECG = 5800.0,
-  parameter real GAIN_B_ECG = 5800.0,
-  parameter real POLE_ECG   = 19.6,
-  parameter real GAIN_A_EMG = 5800.0,
-  parameter real GAIN_B_EMG = 5800.0,
-  parameter real POLE_EMG   = 59.0,
+  parameter real GAIN_A_ECG,
+  parameter real GAIN_B_ECG,
+  parameter real POLE_ECG,
+  parameter real GAIN_A_EMG,
+  parameter real GAIN_B_EMG,
+  parameter real POLE_EMG,
 
   // pseudo-resistor conductances on the A and B nodes, S
-  parameter real GA_ECG = 2.2e-12,
-  parameter real GB_ECG = 0.3e-12,
-  parameter real GA_EMG = 2.2e-12,
-  parameter real GB_EMG = 0.5e-12,
+  parameter real GA_ECG,
+  parameter real GB_ECG,
+  parameter real GA_EMG,
+  parameter real GB_EMG,
 
   // output common mode and its settling from bias enable, V and s
-  parameter real VOCM   = 0.448,
-  parameter real TAU_CM = 70.0e-6,
+  parameter real VOCM,
+  parameter real TAU_CM,
 
   // input-referred noise density WHITE + FLICKER / f + LEAKAGE / f^2, in V^2/Hz, V^2 and V^2 Hz
-  parameter real NOISE_WHITE   = 0.0,
-  parameter real NOISE_FLICKER = 1.14e-10,
-  parameter real NOISE_LEAKAGE = 1.0e-10,
-  parameter int  NOISE_ON      = 1,
-  parameter int  SEED          = 1
+  parameter real NOISE_WHITE,
+  parameter real NOISE_FLICKER,
+  parameter real NOISE_LEAKAGE,
+  parameter int  NOISE_ON,
+  parameter int  SEED
 ) (
   input  real  vin,
   input  logic bias_en,
