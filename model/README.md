@@ -19,7 +19,7 @@ The input-referred noise is a seeded source added to the input: a white part, a 
 
 ## Parameters
 
-The defaults are the fitted values at tt (0.9 V, 27 C). The model bench (`make model MODEL_CORNER=tt`) fits every parameter at a corner and writes them to model_params.svh in its run folder.
+The defaults, held in afe_model alone, are the values that the model bench fitted at tt (0.9 V, 27 C). The logic bench uses them with the noise switched off (NOISE_ON = 0), as the note on the logic bench against the model's noise explains. The model bench (`make model MODEL_CORNER=tt`) fits every parameter at a corner and writes them to model_params.svh in its run folder.
 
 | parameter | block run |
 | --- | --- |
