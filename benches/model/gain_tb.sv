@@ -5,41 +5,22 @@ module gain_tb;
   localparam real PI        = 3.141592653589793;
   localparam real FREQUENCY = 20.0;
   localparam real AMPLITUDE = 1.0e-3;
-  localparam real CLOCK_NS  = 1.0e9 / 32768.0;
   localparam real SAMPLE_NS = 100.0e3;
   localparam real RELEASE_NS = 100.0e3;
   localparam real START_NS  = 50.0e6;
   localparam int  SAMPLES   = 2500;
 
   real  inp, inn, outp, outn;
-  logic clk = 1'b0;
-  logic mode = 1'b0;
-  logic pd = 1'b1;
-  logic ready;
   real  ready_ns;
   integer file;
   integer index;
 
-  // the bench writes the fitted parameters into model_params.svh, one ".NAME(value)," a line
-  afe_model #(
-    `include "model_params.svh"
-    .NOISE_ON(0)
-  ) dut (
-    .inp, .inn, .clk, .mode, .pd, .outp, .outn, .ready
-  );
-
-  always #(CLOCK_NS / 2.0) clk = ~clk;
+  awake_model #(.RELEASE_NS(RELEASE_NS)) model (.inp, .inn, .outp, .outn, .ready_ns);
 
   // 20 Hz differential sine at the pins, about mid-supply
   always #(1000.0) begin
     inp = 0.45 + 0.5 * AMPLITUDE * $sin(2.0 * PI * FREQUENCY * $realtime * 1.0e-9);
     inn = 0.45 - 0.5 * AMPLITUDE * $sin(2.0 * PI * FREQUENCY * $realtime * 1.0e-9);
-  end
-
-  initial begin
-    ready_ns = -1.0;
-    #(RELEASE_NS) pd = 1'b0;
-    @(posedge ready) ready_ns = $realtime;
   end
 
   initial begin

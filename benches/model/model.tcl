@@ -151,7 +151,7 @@ proc main {} {
         figure param_[string tolower $name] $value
     }
     set sources [lmap file {model/chan_model.sv model/afe_model.sv rtl/seq_clamp.sv rtl/seq_aon.sv
-        rtl/seq_count.sv rtl/seq.sv benches/model/gain_tb.sv} {file join $root $file}]
+        rtl/seq_count.sv rtl/seq.sv benches/model/awake_model.sv benches/model/gain_tb.sv} {file join $root $file}]
     file delete -force model_gain.dat
     step "iverilog" {exec -ignorestderr iverilog -g2012 -I $folder -o gain_tb.vvp {*}$sources >& iverilog.log}
     step "vvp" {exec -ignorestderr vvp -n gain_tb.vvp >& vvp.log}

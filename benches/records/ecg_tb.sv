@@ -3,7 +3,6 @@
 module ecg_tb;
 
   localparam real PI         = 3.141592653589793;
-  localparam real CLOCK_NS   = 1.0e9 / 32768.0;
   localparam real INPUT_NS   = 10.0e3;
   localparam real SAMPLE_NS  = 500.0e3;
   localparam real RELEASE_NS = 0.5e9;
@@ -23,21 +22,12 @@ module ecg_tb;
   real width  [WAVES] = '{0.025, 0.010, 0.010, 0.010, 0.040};
 
   real  inp, inn, outp, outn;
-  logic clk = 1'b0;
-  logic mode = 1'b0;
-  logic pd = 1'b1;
-  logic ready;
   real  ready_ns;
   integer trace;
   integer baseline;
   integer quiet;
 
-  afe_model #(
-    `include "model_params.svh"
-    .NOISE_ON(0)
-  ) dut (
-    .inp, .inn, .clk, .mode, .pd, .outp, .outn, .ready
-  );
+  awake_model #(.RELEASE_NS(RELEASE_NS)) model (.inp, .inn, .outp, .outn, .ready_ns);
 
   function automatic real ecg(input real time_s);
     real phase;
@@ -49,18 +39,10 @@ module ecg_tb;
     return level;
   endfunction
 
-  always #(CLOCK_NS / 2.0) clk = ~clk;
-
   // offsets of opposite sign on the two electrodes, mains on both
   always #(INPUT_NS) begin
     inp = MIDDLE + OFFSET + 0.5 * ecg($realtime * 1.0e-9) + MAINS * $sin(2.0 * PI * 50.0 * $realtime * 1.0e-9);
     inn = MIDDLE - OFFSET - 0.5 * ecg($realtime * 1.0e-9) + MAINS * $sin(2.0 * PI * 50.0 * $realtime * 1.0e-9);
-  end
-
-  initial begin
-    ready_ns = -1.0;
-    #(RELEASE_NS) pd = 1'b0;
-    @(posedge ready) ready_ns = $realtime;
   end
 
   initial begin

@@ -4,7 +4,6 @@ module linearity_tb;
 
   localparam real PI         = 3.141592653589793;
   localparam real FREQUENCY  = 20.0;
-  localparam real CLOCK_NS   = 1.0e9 / 32768.0;
   localparam real INPUT_NS   = 10.0e3;
   localparam real SAMPLE_NS  = 100.0e3;
   localparam real RELEASE_NS = 100.0e3;
@@ -22,34 +21,17 @@ module linearity_tb;
 
   real  inp, inn, outp, outn;
   real  amplitude = 0.0;
-  logic clk = 1'b0;
-  logic mode = 1'b0;
-  logic pd = 1'b1;
-  logic ready;
   real  ready_ns;
   integer file;
   integer level;
   integer sample;
 
-  afe_model #(
-    `include "model_params.svh"
-    .NOISE_ON(0)
-  ) dut (
-    .inp, .inn, .clk, .mode, .pd, .outp, .outn, .ready
-  );
-
-  always #(CLOCK_NS / 2.0) clk = ~clk;
+  awake_model #(.RELEASE_NS(RELEASE_NS)) model (.inp, .inn, .outp, .outn, .ready_ns);
 
   // the sine's phase runs from START_NS, so every level starts at a zero crossing
   always #(INPUT_NS) begin
     inp = 0.45 + 0.5 * amplitude * $sin(2.0 * PI * FREQUENCY * ($realtime - START_NS) * 1.0e-9);
     inn = 0.45 - 0.5 * amplitude * $sin(2.0 * PI * FREQUENCY * ($realtime - START_NS) * 1.0e-9);
-  end
-
-  initial begin
-    ready_ns = -1.0;
-    #(RELEASE_NS) pd = 1'b0;
-    @(posedge ready) ready_ns = $realtime;
   end
 
   initial begin

@@ -5,7 +5,6 @@ module noise_tb;
   parameter int SAMPLES = 1048576;
   parameter int SEED    = 1;
 
-  localparam real CLOCK_NS   = 1.0e9 / 32768.0;
   localparam real STEP_NS    = 10.0e3;
   localparam int  AVERAGE    = 10;
   localparam real RELEASE_NS = 100.0e3;
@@ -14,32 +13,15 @@ module noise_tb;
   real  inp = 0.45;
   real  inn = 0.45;
   real  outp, outn;
-  logic clk = 1'b0;
-  logic mode = 1'b0;
-  logic pd = 1'b1;
-  logic ready;
   real  ready_ns;
   real  noise_sum, output_sum;
   integer file;
   integer sample;
   integer step;
 
-  afe_model #(
-    `include "model_params.svh"
-    .STEP(STEP_NS * 1.0e-9),
-    .NOISE_ON(1),
-    .SEED(SEED)
-  ) dut (
-    .inp, .inn, .clk, .mode, .pd, .outp, .outn, .ready
+  awake_model #(.RELEASE_NS(RELEASE_NS), .STEP(STEP_NS * 1.0e-9), .NOISE_ON(1), .SEED(SEED)) model (
+    .inp, .inn, .outp, .outn, .ready_ns
   );
-
-  always #(CLOCK_NS / 2.0) clk = ~clk;
-
-  initial begin
-    ready_ns = -1.0;
-    #(RELEASE_NS) pd = 1'b0;
-    @(posedge ready) ready_ns = $realtime;
-  end
 
   // each sample is the mean of AVERAGE model steps, read halfway between steps, so that
   // the noise above the sample rate's Nyquist frequency does not fold into the band
@@ -58,7 +40,7 @@ module noise_tb;
       noise_sum  = 0.0;
       output_sum = 0.0;
       for (step = 0; step < AVERAGE; step++) begin
-        noise_sum  = noise_sum + dut.u_chan.noise;
+        noise_sum  = noise_sum + model.dut.u_chan.noise;
         output_sum = output_sum + (outp - outn);
         #(STEP_NS);
       end

@@ -203,7 +203,7 @@ proc ::wimqfg::records::model_bench {root corner out} {
 proc ::wimqfg::records::simulate {root bench parameters folder {overrides {}}} {
     file mkdir $folder
     set sources [lmap file [list model/chan_model.sv model/afe_model.sv rtl/seq_clamp.sv rtl/seq_aon.sv \
-        rtl/seq_count.sv rtl/seq.sv benches/records/$bench.sv] {file join $root $file}]
+        rtl/seq_count.sv rtl/seq.sv benches/model/awake_model.sv benches/records/$bench.sv] {file join $root $file}]
     set defines {}
     dict for {name value} $overrides {
         lappend defines -P$bench.$name=$value
