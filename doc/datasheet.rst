@@ -228,7 +228,7 @@ The operating point of the high-impedance nodes at the three corners is printed 
 Beyond the locked corners
 -------------------------
 
-The wakeup bench was run on five fixed-seed mismatch samples at tt and at slow (``make wakeup-mismatch``, page "Wake-up on mismatch samples", on the core's schematic). None of the ten samples met the row. READY came at the counted edge every time, and the differential output was still 198 to 217 mV (tt) and 40 to 113 mV (slow) from its own reference at the end of the record, as on the nominal run.
+The wakeup bench was run on five fixed-seed mismatch samples at tt and at slow (``make wakeup-mismatch``, page "Wake-up on mismatch samples", on the core's schematic, run at revision e6df376 with the solver settings from before the note on whole-circuit benches past the run time limit). None of the ten samples met the row. READY came at the counted edge every time, and the differential output was still 198 to 217 mV (tt) and 40 to 113 mV (slow) from its own reference at the end of the record, as on the nominal run.
 
 The ac and wakeup benches were run once at six crossed corners (``make crossings``, page "Corner crossings"): the gains and the upper corners met their rows at all six. The lower corner missed the project's 1 Hz at 0.8 V and 70 C, 2.05 Hz in EMG mode at ss and 1.82 and 2.86 Hz in ECG and EMG mode at ff, and is listed in signoff/pending. The wake-up output did not settle at any crossing, ending 40 to 280 mV from its reference, as at the locked corners.
 

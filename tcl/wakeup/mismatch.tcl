@@ -172,7 +172,8 @@ append config "reason = \"wake-up of mismatch samples, outside CI\"\n"
 append config "about = \"power-down release to ready with the output settled, reference instance the same part\"\n"
 write_text $folder/wimqfg.toml $config
 
-# run, one sample after another on two cores
+# run, WAKEUP_JOBS samples at a time (two by default)
+set revision [exec git describe --always --dirty]
 set out $folder/signoff
 set status [catch {
     exec -ignorestderr signoff sim $folder/wimqfg.toml wakeup --schematic --samples $samples --corner [join $corners ,] \
@@ -223,7 +224,7 @@ append text "the devices of the extracted core cannot be reached by name. In eac
 append text "instance takes the transistor and resistor parameters drawn for the waking channel, so that both are the "
 append text "same part at DC, and both keep the bench's deliberate asymmetry. A sample meets the wake-up row when it is "
 append text "ready and settled within $limit ms of PD release. Times are in milliseconds after PD release, and a sample "
-append text "that failed shows the message of the wakeup bench's post script.\n\n"
+append text "that failed shows the message of the wakeup bench's post script. Run of revision $revision.\n\n"
 append text ".. list-table::\n   :header-rows: 1\n\n"
 foreach heading {corner sample wake-up READY differential {common mode} {settled reference (mV)} result} {
     append text [expr {$heading eq "corner" ? "   * - " : "     - "}] $heading \n
