@@ -26,14 +26,14 @@ After the flow, each module is judged on its final database:
 
 The script prints one line of figures per module and then the worse module's figures as `name = number`. A failed step, a missing report or a line that cannot be read stops it with exit status 1 before any figure is printed. reports.tcl reads the reports, and its tests are `make test-flow`.
 
-Results of `make flow` on 2026-12-25 (1.5 to 2 minutes for both modules on 2 cores):
+Results of the flow bench in the clean-clone CI run of revision 6b9be47 (about 2 minutes for both modules on 2 cores, measured on `make flow` runs of the same design). The cell counts are the flow's synthesis report of that run, before placement adds tap, fill and hold cells.
 
-| module | cells (flops) | violations | setup slow (ns) | hold slow (ns) | setup fast (ns) | hold fast (ns) |
+| module | cells after synthesis (flip-flops) | violations | setup slow (ns) | hold slow (ns) | setup fast (ns) | hold fast (ns) |
 | --- | --- | --- | --- | --- | --- | --- |
-| seq_aon | 10 (2) | 0 | 27464.98 | 0.490 | 27465.41 | 0.145 |
-| seq_count | 68 (11) | 0 | 27464.44 | 0.368 | 27465.19 | 0.094 |
+| seq_aon | 3 (2) | 0 | 27464.98 | 0.490 | 27465.41 | 0.145 |
+| seq_count | 53 (11) | 0 | 27464.44 | 0.368 | 27465.19 | 0.094 |
 
-The setup slack is the period less the 10 % port budget. The flow put delay cells for hold on the inputs (two in seq_aon, four in seq_count). seq_aon's worst hold path is its reset input at the removal check, and seq_count's is the lowest count bit feeding back to itself, with 0.09 ns at fast.
+The setup slack is the period less the 10 % port budget. In `make flow` runs of the same design the flow put delay cells for hold on the inputs (two in seq_aon, four in seq_count), seq_aon's worst hold path was its reset input at the removal check, and seq_count's was the lowest count bit feeding back to itself.
 
 `make flow-plot` copies the flow's routing pictures of the last run into doc/plots.
 
