@@ -205,7 +205,7 @@ The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI r
      - 0 / 9019 / 0
      -
      -
-     - RTL around the model
+     - RTL around the model (its noise off)
    * - sequencer violations after routing
      - 0
      - 0
