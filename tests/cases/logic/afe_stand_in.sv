@@ -7,7 +7,9 @@ module afe_model #(
   parameter real VDD     = 0.9,
   parameter real TAU     = 20.0e3,
   parameter real OFFSET  = 0.0,
-  parameter int  UNKNOWN = 0
+  parameter int  UNKNOWN = 0,
+  // the model's noise switch, which the stand-in has no use for
+  parameter int  NOISE_ON = 1
 ) (
   input  real  inp, inn,
   input  logic clk, mode, pd,
