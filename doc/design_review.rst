@@ -113,7 +113,7 @@ Cases found later by reading the plan
    * - C5
      - Waking in EMG mode, or a MODE change before READY, is undefined.
      - In every awake step the synchronised MODE is compared with MODE_BIAS and a difference restarts settling before READY can rise; BIAS loads MODE.
-     - Fixed in the RTL and checked by the RTL testbench in every step, and by the logic bench around the model, which wakes in both modes and changes MODE in every step (0 failures in 9019 checks, CI run of 6b9be47).
+     - Fixed in the RTL and checked by the RTL testbench in every step, and by the logic bench around the model, which wakes in both modes and changes MODE in every step (0 failures in 9019 checks with the model's noise off, CI run of d582904).
 
 Findings of the first-cut review
 --------------------------------
