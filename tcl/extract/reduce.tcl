@@ -192,25 +192,36 @@ proc reduce::lump {netlist keep} {
     return $netlist
 }
 
+# Magic names an inner net of the core by its instance and net joined with an underscore (xfdda_s1); the written
+# netlist takes the schematic's path (xfdda.s1) instead, so that a bench probes an inner net by one name on either
+proc reduce::schematic_name {net} {
+    if {[regexp {^(x[a-z0-9]+)_([a-z0-9_]+)$} $net -> instance inner]} {
+        return $instance.$inner
+    }
+    return $net
+}
+
 proc reduce::write_netlist {netlist path source} {
     set lines [list "* core, Magic's extraction reduced by tcl/extract/reduce.tcl from $source" [dict get $netlist header]]
     set moved [expr {[dict exists $netlist moved] ? [dict get $netlist moved] : {}}]
     foreach words [dict get $netlist floats] {
         if {![dict exists $moved [lindex $words 1]]} {
-            lappend lines [join $words]
+            lappend lines [join [lmap word $words {schematic_name $word}]]
         }
     }
     foreach words [dict get $netlist devices] {
-        lappend lines [join $words]
+        lappend lines [join [lmap word $words {schematic_name $word}]]
     }
     set index 0
     foreach unit [dict get $netlist resistors] {
         lassign $unit a b bulk length width
-        lappend lines [format "XR%d %s %s %s rhigh l=%.6gu w=%.6gu" [incr index] $a $b $bulk [expr {$length * 1e6}] [expr {$width * 1e6}]]
+        lappend lines [format "XR%d %s %s %s rhigh l=%.6gu w=%.6gu" [incr index] [schematic_name $a] [schematic_name $b] \
+            [schematic_name $bulk] [expr {$length * 1e6}] [expr {$width * 1e6}]]
     }
     set index 0
     foreach cap [dict get $netlist capacitors] {
-        lappend lines [format "C%d %s %s %.6g" [incr index] {*}$cap]
+        lassign $cap a b value
+        lappend lines [format "C%d %s %s %.6g" [incr index] [schematic_name $a] [schematic_name $b] $value]
     }
     lappend lines [dict get $netlist ends]
     set file [open $path w]

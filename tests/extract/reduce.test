@@ -64,6 +64,23 @@ test write-read {the written netlist reads back with the same devices} -setup {
     file delete $path
 } -result {1 1}
 
+test schematic-names {an inner net takes the schematic's path and every other net keeps its name} -body {
+    lmap net {xfdda_s1 xcmfb_cms net_9 VSS X0 A} {reduce::schematic_name $net}
+} -result {xfdda.s1 xcmfb.cms net_9 VSS X0 A}
+
+test write-inner {the written netlist names an inner net by its schematic path on the device and the capacitor} -setup {
+    set path [file join [temporaryDirectory] inner.spice]
+} -body {
+    set netlist [reduce::read_netlist [file join $cases inner.spice]]
+    reduce::write_netlist [reduce::lump [reduce::merge_chains $netlist] {A}] $path inner.spice
+    set file [open $path]
+    set text [read $file]
+    close $file
+    list [regexp {\nX0 A xfdda\.s1 VSS VSS } $text] [regexp {\nC1 (xfdda\.s1 A|A xfdda\.s1) } $text] [regexp {xfdda_s1} $text]
+} -cleanup {
+    file delete $path
+} -result {1 1 0}
+
 test read-missing {a missing netlist fails} -body {
     reduce::read_netlist [file join $cases none.spice]
 } -returnCodes error -match glob -result {cannot read *}
