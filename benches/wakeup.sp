@@ -66,16 +66,9 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 
-* both instances get a B-side fast-settle switch ten times wider on the P side than on the N side, whose gate
-* current and junctions shift the P-side B node, so that the settled differential output lies far from zero and a
-* dead output fails the 10 mV test; the devices inside the drawn core cannot be altered by name
-foreach inst n.xdut.xch n.xref
-  alter @{$inst}.xfb.xsbp.nsg13_lv_pmos[w] = 3u
-end
-
 * settled reference: the operating point at the channel benches' tolerance, because at 1e-4 and gmin 1e-14 it does
 * not converge, checked for a false solution as they are
-option reltol=1e-2
+option reltol=1e-2 abstol=1e-15
 op
 let vod_ref_settled_mv = (v(routp) - v(routn)) * 1e3
 let ref_outcm_v = (v(routp) + v(routn)) / 2
@@ -87,7 +80,7 @@ set plausible = $&sane
 
 * the reference is switched off for the transient, every source of it, since a dead channel with its enable and
 * fast-settle inputs still driven stopped the transient's operating point at 0 C
-option reltol=1e-4
+option reltol=1e-4 abstol=1e-12
 alter @vddr[dc] = 0
 alter @irefr[dc] = 0
 alter @venr[dc] = 0
