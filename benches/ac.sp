@@ -43,7 +43,7 @@ cln outn 0 2p
 
 * the kit's reltol of 1e-4 stalls the operating point of the pseudo-resistor nodes
 * gmin is 1e-15 because 1e-14 on the pseudo-resistor nodes moved the lower corner by 6 % at tt and 45 % at slow
-.option reltol=1e-2 gmin=1e-15 itl1=1000
+.option reltol=1e-2 abstol=1e-15 gmin=1e-15 itl1=1000
 
 .control
 set wr_singlescale

@@ -41,13 +41,14 @@ cln outn 0 2p
 
 * reltol 1e-2 like the other AC benches: at 1e-3 the operating point of two or three of the 20 samples fell back
 * to the pseudo-transient, and the worst sample reads within 0.6 dB and 0.1 mV of its 1e-3 figures
-.option reltol=1e-2 gmin=1e-15 itl1=1000
+.option reltol=1e-2 abstol=1e-15 gmin=1e-15 itl1=1000
 
 .control
 op
 let op_outp_v = v(outp)
 let op_outn_v = v(outn)
-print op_outp_v op_outn_v
+let offset_mv = (v(outp) - v(outn)) * 1e3
+print op_outp_v op_outn_v offset_mv
 
 * a false or unsettled operating point gives no figure
 let sane = (abs(v(xdut.vcm) - v(vdd) / 2) lt 0.03) & (abs(v(outp) + v(outn) - 2 * v(xdut.vcm)) lt 0.1)

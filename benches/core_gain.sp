@@ -30,7 +30,7 @@ rbn bn vcm 1meg
 * the sense inputs on the outputs, as in the channel
 xdut vdd 0 ap an bp bn gap gan gbp gbn o1p o1n outp outn outp outn vgb vgr0 vcm ib1 ib2 ib3 fsg core
 
-.option gmin=1e-15
+.option abstol=1e-15 gmin=1e-15
 
 .control
 op

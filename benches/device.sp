@@ -53,7 +53,7 @@ xmn nd ng ns nb sg13_lv_pmos w={wn} l={wn/5} ng=1
 vnd nd 0 0.2
 hn no 0 vnd 1meg
 
-.option gmin=1e-15 reltol=1e-4
+.option gmin=1e-15 abstol=1e-15 reltol=1e-4
 .control
 set num_threads=1
 op

@@ -41,7 +41,7 @@ cln outn 0 2p
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 * the kit's reltol of 1e-4 stalls the operating point of the pseudo-resistor nodes
-.option reltol=1e-2 gmin=1e-15 itl1=1000
+.option reltol=1e-2 abstol=1e-15 gmin=1e-15 itl1=1000
 
 .control
 op

@@ -46,7 +46,7 @@ cln outn 0 2p
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 
 * the kit's reltol of 1e-4 stalls the operating point of the pseudo-resistor nodes; each state sets its own below
-.option reltol=1e-2 gmin=1e-15 itl1=1000
+.option reltol=1e-2 abstol=1e-15 gmin=1e-15 itl1=1000
 
 .control
 set wr_singlescale
@@ -122,9 +122,9 @@ foreach index 1 2 3 4 5 6 7 8
   * with fast-settle held the nodes are low-impedance and reltol 1e-2 can settle on a false solution;
   * without it only reltol 1e-2 converges at 0 C, and every state must pass the check on its operating point
   if $index > 4
-    option reltol=1e-3 gmin=1e-15
+    option reltol=1e-3 abstol=1e-15 gmin=1e-15
   else
-    option reltol=1e-2 gmin=1e-15
+    option reltol=1e-2 abstol=1e-15 gmin=1e-15
   end
   alterparam inject_v=0
   alterparam inject_i=0

@@ -23,7 +23,7 @@ vvpr vpr 0 {vpr_v}
 .param ap_v=0.45 bp_v=0.45 out_v=0.45 vcm_v=0.45 vpr_v=0.3
 .param ain=0 inpin=0 bin=0 retin=0
 
-.option reltol=1e-4 gmin=1e-15
+.option reltol=1e-4 abstol=1e-15 gmin=1e-15
 
 .control
 set num_threads=1
