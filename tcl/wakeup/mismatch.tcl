@@ -123,8 +123,8 @@ foreach device [drawn $found chan {}] {
     }
 }
 set deck [read_text benches/wakeup.sp]
-set marker "foreach inst n.xdut.xch n.xref"
-if {[regexp -all -line "^[string map {. \\.} $marker]" $deck] != 1} {
+set marker "* settled reference:"
+if {[regexp -all -line "^[string map {. \\. * \\*} $marker]" $deck] != 1} {
     fail "benches/wakeup.sp has no single line \"$marker\""
 }
 set at [string first $marker $deck]
@@ -222,7 +222,7 @@ append text "This page is written by ``make wakeup-mismatch SAMPLES=$samples COR
 append text "mismatch samples (seeds 1 to $samples) at the corners [join $corners {, }], on the core's schematic, because "
 append text "the devices of the extracted core cannot be reached by name. In each sample the reference "
 append text "instance takes the transistor and resistor parameters drawn for the waking channel, so that both are the "
-append text "same part at DC, and both keep the bench's deliberate asymmetry. A sample meets the wake-up row when it is "
+append text "same part at DC. A sample meets the wake-up row when it is "
 append text "ready and settled within $limit ms of PD release. Times are in milliseconds after PD release, and a sample "
 append text "that failed shows the message of the wakeup bench's post script. Run of revision $revision.\n\n"
 append text ".. list-table::\n   :header-rows: 1\n\n"
