@@ -8,13 +8,14 @@ iib1 ib1 0 100n
 iib2 ib2 0 100n
 iib3 ib3 0 100n
 
-* VCM at mid-supply, VGB at 0.11 VDD and VGR0 at 0.22 VDD from dividers, as the bias bank sets them
+* VCM at mid-supply and VGR0 at 0.16 VDD from dividers, as the bias bank sets them; VGB at 0.05 VDD, between the
+* 0.01 VDD at 27 C and 0.12 VDD at 70 C, fast, that the bias bank's replica chain gives it
 rvct vdd vcm 1meg
 rvcb vcm 0 1meg
-rvgt vdd vgb 8.9meg
-rvgb vgb 0 1.1meg
-rvrt vdd vgr0 7.8meg
-rvrb vgr0 0 2.2meg
+rvgt vdd vgb 9.5meg
+rvgb vgb 0 0.5meg
+rvrt vdd vgr0 8.4meg
+rvrb vgr0 0 1.6meg
 
 * gate resets closed, so that the reset buffer holds the gates at VGR0; left open, the gates' femtoampere balance
 * stalls the operating point of the extracted core for minutes or ends on a false one

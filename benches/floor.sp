@@ -71,7 +71,7 @@ let op_cmfb_tail_vsd_v = v(vdd) - v(xdut.xcore.xcmfb.sc)
 print op_cmfb_tail_vsd_v
 
 * DC current of the A and B nodes, carried by their pseudo-resistors, in pA from the reference into the node
-let op_ap_pr_pa = (@n.xdut.xfb.xpap1.nsg13_lv_pmos[ids] - @n.xdut.xfb.xpap2.nsg13_lv_pmos[ids]) * 1e12
+let op_ap_pr_pa = @n.xdut.xfb.xpap1.nsg13_lv_pmos[ids] * 1e12
 let op_bp_pr_pa = @n.xdut.xfb.xpbp1.nsg13_lv_pmos[ids] * 1e12
 print op_ap_pr_pa op_bp_pr_pa
 
@@ -109,7 +109,7 @@ let p1_gate_sum_pa = p1_gate_sum_pa + abs(@n.xdut.xcore.xfdda.xrap.nsg13_lv_nmos
 let p1_gate_sum_pa = p1_gate_sum_pa * 1e12
 let p1_well_sum_pa = abs(@n.xdut.xcore.xfdda.xm1pa.nsg13_lv_pmos[ibe]) + abs(@n.xdut.xcore.xfdda.xm1pb.nsg13_lv_pmos[ibe])
 let p1_well_sum_pa = p1_well_sum_pa + abs(@n.xdut.xfb.xpap1.nsg13_lv_pmos[ide] + @n.xdut.xfb.xpap1.nsg13_lv_pmos[ige])
-let p1_well_sum_pa = p1_well_sum_pa + abs(@n.xdut.xfb.xpap2.nsg13_lv_pmos[ise]) + abs(@n.xdut.xfb.xsap.nsg13_lv_pmos[ide])
+let p1_well_sum_pa = p1_well_sum_pa + abs(@n.xdut.xfb.xsap.nsg13_lv_pmos[ide])
 let p1_well_sum_pa = p1_well_sum_pa + abs(@n.xdut.xfb.xnap.nsg13_lv_nmos[ide]) + abs(op_ap_well_pa * 1e-12)
 let p1_well_sum_pa = p1_well_sum_pa * 1e12
 let p1_leaker_gm_us = (@n.xdut.xcore.xfdda.xlap1.nsg13_lv_pmos[gm] + @n.xdut.xcore.xfdda.xlap2.nsg13_lv_pmos[gm]) * 1e6

@@ -1,4 +1,5 @@
-* bias bank: mode-scaled cascoded mirrors from IREF, mid-supply VCM and the gate-reset level VGB
+* bias bank: mode-scaled cascoded mirrors from IREF, mid-supply VCM, the gate levels VGB and VGR0 and the
+* pseudo-resistor bias line
 
 .subckt bias VDD VSS IREF MODE_BIAS BIAS_EN IB1 IB2 IB3 VGB VGR0 VCM VPR
 
@@ -56,22 +57,39 @@ XSV VT ENB VDD VDD sg13_lv_pmos w=3u l=0.5u ng=2 as=0.57p ad=0.57p ps=3.76u pd=3
 XRVT VT VCM VSS rhigh w=0.5u l=338u
 XRVB VCM VSS VSS rhigh w=0.5u l=351.5u
 
-* VGB at 0.10 VDD and the gate reset level VGR0 at 0.22 VDD from a 15.75 Mohm divider; VGB keeps the tails in
-* saturation at 0.8 V in EMG mode and the input sources within 50 mV of their wells at 70 C, where their junctions
-* set the lower corner; the switch is small beside 15.75 Mohm and leaks 40 pA off
-XSG VTG ENB VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XRGT VTG VGR0 VSS rhigh w=0.5u l=4152.3u
-* VGR0 near the level the gates hold with their leakers at 27 C
-XRGR VGR0 VGB VSS rhigh w=0.5u l=638.8u
-XRGB VGB VSS VSS rhigh w=0.5u l=532.4u
+* VGB, the leaker and cascode gate level: VCM less the Vsg of an input device and of a leaker, each replicated at
+* twice its own current density by a diode carrying 5 nA from the VPR line, so that the input sources sit near
+* their wells at 70 C; at 27 C and 0 C the chain runs out of room and the sink leaves VGB within 10 mV of VSS
+XGBI VG1 VG1 VCM VCM sg13_lv_pmos w=1u l=40u ng=1
+XGBL VGB VGB VG1 VG1 sg13_lv_pmos w=30u l=2u ng=15
+XGBS VGB VPR VSS VSS sg13_lv_nmos w=10u l=20u ng=10
+* 5 nA more in EMG mode, where the input devices carry three times the current and their Vsg and gate current
+* rise by about 45 mV of gate level
+XGBM GBM VPR VSS VSS sg13_lv_nmos w=10u l=20u ng=10
+XGBW VGB MODE_BIAS GBM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* VPR, the gate level of the B-side pseudo-resistors: a device of their kind (0.15u fingers, W/L 45) carries 0.5 nA
-* from VCM, so that the pseudo-resistors (W/L 1/5300) at the output common mode are held off by the same margin
-* below their threshold at every corner and pass a few femtoamperes at zero bias
-XPRD VPR VPR VCM VCM sg13_lv_pmos w=360u l=8u ng=2400
-XPRS VPR BIAS_EN NPR VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* about 0.5 nA from the 2u/2u VREF diode, a narrow long device
-XPRM NPR VREF VSS VSS sg13_lv_nmos w=0.15u l=300u ng=1
+* the gate reset level VGR0 at 0.16 VDD from a 15.75 Mohm divider, near the level the gates hold at 27 C; the
+* switch is small beside 15.75 Mohm and leaks 40 pA off
+XSG VTG ENB VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XRGT VTG VGR0 VSS rhigh w=0.5u l=4471.7u
+XRGR VGR0 VSS VSS rhigh w=0.5u l=851.8u
+
+* VPR, the sink line of the pseudo-resistor gate cells: 0.5 nA from IREF whatever the mode, through a 0.1 uA
+* unit, a PMOS diode and a 1/200 copy of it into the reference unit of the line
+XM4E D4E VREF VSS VSS sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XC4E C4E IREF D4E VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XS4E VPA BIAS_EN C4E VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPRA VPA VPA VDD VDD sg13_lv_pmos w=2u l=2u ng=1
+* pull-up, as for the other PMOS bias lines
+XPU4 VPA BIAS_EN VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XPRC PRZ VPA VDD VDD sg13_lv_pmos w=1u l=200u ng=1
+* the unit's gate is driven by a follower from its drain, because at 0.5 nA and 70 C, fast, a diode-connected unit
+* sits at about 10 mV and its copies at 0.3 V ran four times its current; with the follower its drain sits at
+* 47 mV there and the copies run 1.5 times its current
+XPRM PRZ VPR VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+XPRF VDD PRZ VPR VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* follower load, ten units as a diode
+XPRB VPR VPR VSS VSS sg13_lv_nmos w=10u l=20u ng=10
 
 * wire loads
 XW1 IREF VSS cparasitic c=20f

@@ -47,25 +47,26 @@ XM4CN OUTN VPC D4N VDD sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u p
 * cascode bias, 0.13 uA from the load bias through a long diode
 XMPC1 VPC VPC VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPC2 VPC VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM3P D3P O1P VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM3N D3N O1N VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM3P D3P O1P VSS VSS sg13_lv_nmos w=10u l=2u ng=2
+XM3N D3N O1N VSS VSS sg13_lv_nmos w=10u l=2u ng=2
 * cascodes, since the sink alone gives the stage less than 30 dB
-XM3CP OUTP VNC D3P VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XM3CN OUTN VNC D3N VSS sg13_lv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM3CP OUTP VNC D3P VSS sg13_lv_nmos w=10u l=1u ng=2
+XM3CN OUTN VNC D3N VSS sg13_lv_nmos w=10u l=1u ng=2
 * cascode bias, 0.1 uA into a long diode about 0.12 V above the cascode gate-source voltage
 XMBC1 VNC IB2 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBC2 VNC VNC VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* qfg leakers, anti-parallel PMOS diodes in a well on VGB; W/L 0.01 so that their off current stays below the gate
-* current, and 100 um2 because below the gate corner their own flicker lands on the gate
-XLAP1 VGB VGB GAP VGB sg13_lv_pmos w=1u l=100u ng=1
-XLAP2 GAP GAP VGB VGB sg13_lv_pmos w=1u l=100u ng=1
-XLAN1 VGB VGB GAN VGB sg13_lv_pmos w=1u l=100u ng=1
-XLAN2 GAN GAN VGB VGB sg13_lv_pmos w=1u l=100u ng=1
-XLBP1 VGB VGB GBP VGB sg13_lv_pmos w=1u l=100u ng=1
-XLBP2 GBP GBP VGB VGB sg13_lv_pmos w=1u l=100u ng=1
-XLBN1 VGB VGB GBN VGB sg13_lv_pmos w=1u l=100u ng=1
-XLBN2 GBN GBN VGB VGB sg13_lv_pmos w=1u l=100u ng=1
+* qfg leakers, anti-parallel PMOS diodes in a well on their gate, so that no junction on the gate is forward
+* biased; W/L 0.03 keeps the gate about 0.13 V above VGB at the gate current, and 100 um2 because below the gate
+* corner their own flicker lands on the gate
+XLAP1 VGB VGB GAP GAP sg13_lv_pmos w=1.7u l=57u ng=1
+XLAP2 GAP GAP VGB GAP sg13_lv_pmos w=1.7u l=57u ng=1
+XLAN1 VGB VGB GAN GAN sg13_lv_pmos w=1.7u l=57u ng=1
+XLAN2 GAN GAN VGB GAN sg13_lv_pmos w=1.7u l=57u ng=1
+XLBP1 VGB VGB GBP GBP sg13_lv_pmos w=1.7u l=57u ng=1
+XLBP2 GBP GBP VGB GBP sg13_lv_pmos w=1.7u l=57u ng=1
+XLBN1 VGB VGB GBN GBN sg13_lv_pmos w=1.7u l=57u ng=1
+XLBN2 GBN GBN VGB GBN sg13_lv_pmos w=1.7u l=57u ng=1
 
 * gate resets to VGR, a node that floats once they open, so that an open reset has no voltage across it; L = 4u
 * keeps their off conductance, whose noise lands on the gates, small at 70 C and still resets 80 pF in 0.1 ms
