@@ -46,6 +46,9 @@ cln outn 0 2p
 .option reltol=1e-2 abstol=1e-15 gmin=1e-15 itl1=1000
 
 .control
+* the larger and the smaller of two levels
+define worse(a, b) (a + b + abs(a - b)) / 2
+define least(a, b) (a + b - abs(a - b)) / 2
 set wr_singlescale
 set wr_vecnames
 
@@ -77,6 +80,34 @@ foreach emg 0 1
     echo "$mode operating point is not plausible, so no figure is measured"
     continue
   end
+
+  * junctions on the A, B and gate nodes, p side less n side in mV, the worse of P and N: input sources and drains
+  * on their wells, the A-side pseudo-resistors and switches in the VCM well, the B-side switches in the output's
+  * well and the B-side pseudo-resistors in their own, and the leakers' VGB side in the gate's well
+  let s1 = v(xdut.xcore.xfdda.s1)
+  let s2 = v(xdut.xcore.xfdda.s2)
+  let dp = v(xdut.xcore.xfdda.dp)
+  let dn = v(xdut.xcore.xfdda.dn)
+  let ap = v(xdut.ap)
+  let an = v(xdut.an)
+  let bp = v(xdut.bp)
+  let bn = v(xdut.bn)
+  let vcm = v(xdut.vcm)
+  let vgb = v(xdut.vgb)
+  let jn_{$mode}_source_a_mv = worse(s1 - ap, s1 - an) * 1e3
+  let jn_{$mode}_source_b_mv = worse(s2 - bp, s2 - bn) * 1e3
+  let jn_{$mode}_drain_a_mv = worse(dp - ap, dn - an) * 1e3
+  let jn_{$mode}_drain_b_mv = worse(dn - bp, dp - bn) * 1e3
+  let jn_{$mode}_a_vcm_mv = worse(ap - vcm, an - vcm) * 1e3
+  let jn_{$mode}_b_out_mv = worse(bp - v(outp), bn - v(outn)) * 1e3
+  let jn_{$mode}_b_well_mv = worse(bp - v(xdut.xfb.wp), bn - v(xdut.xfb.wn)) * 1e3
+  let jn_{$mode}_gate_mv = (vgb - least(least(v(xdut.gap), v(xdut.gan)), least(v(xdut.gbp), v(xdut.gbn)))) * 1e3
+  print jn_{$mode}_source_a_mv jn_{$mode}_source_b_mv jn_{$mode}_drain_a_mv jn_{$mode}_drain_b_mv
+  print jn_{$mode}_a_vcm_mv jn_{$mode}_b_out_mv jn_{$mode}_b_well_mv jn_{$mode}_gate_mv
+
+  * pseudo-resistors: the source-gate voltage of the replica that sets each one's gate, the least of the three in mV
+  let pr_{$mode}_margin_mv = least(least(v(xdut.xfb.wp) - v(xdut.xfb.grp), v(xdut.xfb.wn) - v(xdut.xfb.grn)), v(xdut.xfb.wa) - v(xdut.xfb.gra)) * 1e3
+  print pr_{$mode}_margin_mv
 
   ac dec 40 0.01 1meg
   let gdb = db(v(outp, outn)) - db(v(sp, cm))

@@ -26,7 +26,7 @@ proc band_names {mode} {
 
 # ECG peaks near 266 Hz, far above 20 Hz, as the fast corner did; EMG has other corners and gain
 set band {
-    vdd 0.9 outcm_error 0 cin_p 1e-15 cin_n 1e-15
+    vdd 0.9 outcm_error 0 cin_p 1e-15 cin_n 1e-15 skew 0 rep_p 0.1 rep_n 0.1 rep_a 0.1
     gain_ecg 100 fl_ecg 42 fh_ecg 1680
     gain_emg 90 fl_emg 10 fh_emg 3000
 }
@@ -79,4 +79,37 @@ test ac-2.6 {a false operating point gives no figure} -body {
 } -result {{} {{ecg operating point is not plausible, so no figure is measured} {emg operating point is not plausible, so no figure is measured}}}
 
 deck_cleanup
+# the stand-in holds S1 and S2 at 0.75 VDD, the drains at 0.5 VDD, the B nodes and outputs at VCM (0.5 VDD), the A
+# nodes skew volts either side of it, VGB at 0.1 VDD, the gates at 0.2 VDD and the B-side cells' sources at 0.6 VDD
+proc junction_names {mode} {
+    lmap name {source_a source_b drain_a drain_b a_vcm b_out b_well gate} {string cat jn_ ${mode}_ $name _mv}
+}
+
+test ac-4.1 {junction levels in mV, the forward side of the A pair picked whichever way its skew points} -body {
+    set up [deck_pick [run_deck ac chan_band [dict merge $band {skew 0.01}]] [junction_names ecg]]
+    set down [deck_pick [run_deck ac chan_band [dict merge $band {skew -0.01}]] [junction_names emg]]
+    lmap value [concat $up $down] {expr {round($value * 100) / 100.0}}
+} -result [concat {235.0 225.0 10.0 0.0 10.0 0.0 -90.0 -90.0} {235.0 225.0 10.0 0.0 10.0 0.0 -90.0 -90.0}]
+
+test ac-4.2 {the replica margin is the least of the three cells, whichever side is lower} -body {
+    set first [deck_pick [run_deck ac chan_band [dict merge $band {rep_p 0.12 rep_n 0.08 rep_a 0.1}]] pr_ecg_margin_mv]
+    set second [deck_pick [run_deck ac chan_band [dict merge $band {rep_p 0.08 rep_n 0.12 rep_a 0.1}]] pr_ecg_margin_mv]
+    set third [deck_pick [run_deck ac chan_band [dict merge $band {rep_p 0.12 rep_n 0.1 rep_a 0.06}]] pr_emg_margin_mv]
+    concat $first $second $third
+} -match near -result {80 80 60}
+
+test ac-4.3 {a channel without the pseudo-resistors' gate cells gives no margin and reports the missing nodes} -setup {
+    set channel [open [file join $cases decks chan_band.spice]]
+    set text [read $channel]
+    close $channel
+    file mkdir $scratch
+    set path [file join $scratch chan_nocell.spice]
+    set channel [open $path w]
+    puts $channel [regsub -line {^xfb VSS fakefb$} $text {}]
+    close $channel
+} -body {
+    set run [run_deck ac $path $band]
+    list [deck_pick $run pr_ecg_margin_mv] [expr {[llength [deck_errors $run]] > 0}]
+} -result {{{no pr_ecg_margin_mv}} 1}
+
 cleanupTests

@@ -14,7 +14,12 @@ proc run_deck {bench cells params} {
     dict for {name value} $params {
         lappend deck ".param $name=$value"
     }
-    lappend deck ".include [file join $::cases decks $cells.spice]"
+    # a stand-in named by its path, or one of tests/cases/measure/decks by its name
+    if {[file pathtype $cells] eq "absolute"} {
+        lappend deck ".include $cells"
+    } else {
+        lappend deck ".include [file join $::cases decks $cells.spice]"
+    }
     foreach line [lrange $lines 1 end] {
         if {![regexp {^\.include\s+\.\./ip/} $line]} {
             lappend deck $line

@@ -1,5 +1,6 @@
 * stand-in for the channel with a known response: an ideal band-pass in each mode, blended by MODE_BIAS
-* parameters: gain, low and high corner of each mode, the output common-mode error and the input capacitances
+* parameters: gain, low and high corner of each mode, the output common-mode error, the input capacitances, the
+* A nodes' skew about VCM and the source-gate voltages of the pseudo-resistor gate cells' replicas
 
 .subckt fakecmfb VDD VSS
 rs1 VDD sc 1meg
@@ -24,12 +25,26 @@ rc2 cmc VSS 1meg
 xcmfb VDD VSS fakecmfb
 .ends fakecore
 
+.subckt fakefb VSS
+* the gate cells' source nodes and their gates below them
+vw1 wp VSS {0.6*vdd}
+vg1 wp grp {rep_p}
+vw2 wn VSS {0.6*vdd}
+vg2 wn grn {rep_n}
+vw3 wa VSS {0.55*vdd}
+vg3 wa gra {rep_a}
+.ends fakefb
+
 .subckt chan VDD VSS INP INN IREF MODE_BIAS BIAS_EN FSG FS FSB OUTP OUTN RETP RETN
 * levels that the benches check
 rv1 VDD vcm 1meg
 rv2 vcm VSS 1meg
-eap ap VSS vcm VSS 1
-ean an VSS vcm VSS 1
+eap ap skp vcm VSS 1
+vskp skp VSS {skew}
+ean an skn vcm VSS 1
+vskn skn VSS {-skew}
+rvg1 VDD vgb 9meg
+rvg2 vgb VSS 1meg
 ebp bp VSS vcm VSS 1
 ebn bn VSS vcm VSS 1
 egap gap VSS VDD VSS 0.2
@@ -38,6 +53,7 @@ egbp gbp VSS VDD VSS 0.2
 egbn gbn VSS VDD VSS 0.2
 eo1p o1p VSS VDD VSS 0.25
 xcore VDD VSS fakecore
+xfb VSS fakefb
 riref IREF VSS 1meg
 
 * input capacitances, whose mismatch turns common mode behind the electrodes into differential
