@@ -47,7 +47,7 @@ upset-names: seq
 upset: upset-names extract
 	@status=0; \
 	for corner in $(UPSET_CORNERS); do \
-	  $(SIGNOFF) sim $(LOGIC_TRANSIENTS) upset --corner $$corner --at unused=0,1 -j 1 --out build/signoff/upset_$$corner \
+	  $(SIGNOFF) sim $(LOGIC_TRANSIENTS) upset --corner $$corner --at start=0,1,2 -j 1 --out build/signoff/upset_$$corner \
 	    || status=1; \
 	done; \
 	exit $$status

@@ -3,9 +3,11 @@ wimqfg upset: the counting part's flip-flops started in READY or in an unused st
 .include ../../ip/chan.spice
 .include ../../ip/afe.spice
 
-* unused = 0: PD just released, the synchroniser in reset and seq_count in READY, as VDDL could come up
-* unused = 1: the synchroniser released and seq_count in the unused encoding 1111 with its count at 15
-.param unused=1
+* start = 0: PD just released, the synchroniser in reset and seq_count in READY, as VDDL could come up
+* start = 1: the synchroniser released and seq_count in the unused encoding 1111 with its count at 15
+* start = 2: the synchroniser released and seq_count in READY, a state that holds at DC, then a 2 us PD pulse that
+* resets both from the PD pin, as a READY state at power-up would be reset from it
+.param start=1 unused={start == 1} sync={start > 0} t_pulse=1u
 * 32.768 kHz bench clock, first edge a quarter period in; period, delay and edges are powers of two in seconds,
 * since edges that are not exact in binary can land a hair from another breakpoint and stop ngspice
 .param tclk={1/32768} tedge={tclk/2048} t_first={tclk/4} t_end={t_first+27*tclk}
@@ -15,7 +17,7 @@ rclk clk0 clk 1k
 * supply up and PD low from the start, MODE low
 vdd vdd0 0 {vdd}
 rvdd vdd0 vdd 1
-vpd pd0 0 0
+vpd pd0 0 pwl(0 0 {t_pulse} 0 {t_pulse+tedge} {(start == 2)*vdd} {3*t_pulse} {(start == 2)*vdd} {3*t_pulse+tedge} 0)
 rpd pd0 pd 1k
 vmode mode0 0 0
 rmode mode0 mode 1k
@@ -36,8 +38,8 @@ cready ready 0 10f
 * flip-flop states: net5 is the slave node, equal to Q, and net2 its complement. The instance names are those of
 * build/seq/seq_aon.spice and build/seq/seq_count.spice, which the make target checks before the run.
 * seq_aon: xu1 release_meta, xu2 rst_n
-.ic v(xdut.xaon.xu1.net5)={unused*vdd} v(xdut.xaon.xu1.net2)={(1-unused)*vdd}
-.ic v(xdut.xaon.xu2.net5)={unused*vdd} v(xdut.xaon.xu2.net2)={(1-unused)*vdd}
+.ic v(xdut.xaon.xu1.net5)={sync*vdd} v(xdut.xaon.xu1.net2)={(1-sync)*vdd}
+.ic v(xdut.xaon.xu2.net5)={sync*vdd} v(xdut.xaon.xu2.net2)={(1-sync)*vdd}
 * seq_count state: xu48 and xu46 give fs_gate_c and fs_c from Q_N, xu51 ready_c and xu49 the bias bit from Q
 .ic v(xdut.xcnt.xu48.net5)={(1-unused)*vdd} v(xdut.xcnt.xu48.net2)={unused*vdd}
 .ic v(xdut.xcnt.xu46.net5)={(1-unused)*vdd} v(xdut.xcnt.xu46.net2)={unused*vdd}
@@ -63,7 +65,7 @@ cready ready 0 10f
 .csparam t_first={t_first}
 .csparam t_end={t_end}
 .csparam period={tclk}
-.csparam start={unused}
+.csparam start={start}
 .tran 1u {t_end}
 
 .control
@@ -95,7 +97,7 @@ if t_ready gt 0
 
 * from READY, READY stays low until edge 25; from the unused encoding it shows the READY bit until the first
 * edge and is back on edge 24
-  let expected_edge = 25 - start
+  let expected_edge = 25 - (start eq 1)
   let upset_pass = (abs(ready_edge - expected_edge) lt 0.05) & (ready_low_max_v lt half) & (ready_high_min_v gt half)
   if start gt 0
     let upset_pass = upset_pass & (t_fall gt 0) & (ready_start_v gt half)
