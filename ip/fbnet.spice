@@ -38,7 +38,7 @@ XPBM VPB VPR VSS VSS sg13_lv_nmos w=1u l=20u ng=1
 * fast-settle switches, PMOS in the low-impedance side's well so that no junction leaks into A or B
 XSAP AP FSB VCM VCM sg13_lv_pmos w=0.3u l=0.13u ng=1
 XSAN AN FSB VCM VCM sg13_lv_pmos w=0.3u l=0.13u ng=1
-* wider on the B side, where the switch and c2 set a pole in the follower loop
+* B side in the output's well, the same size: the switch and c2 set a pole in the follower loop
 XSBP BP FSB OUTP OUTP sg13_lv_pmos w=0.3u l=0.13u ng=1
 XSBN BN FSB OUTN OUTN sg13_lv_pmos w=0.3u l=0.13u ng=1
 * narrow NMOS halves, because at wake-up VCM and the outputs start near 0 V where the PMOS halves are off

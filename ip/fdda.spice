@@ -9,7 +9,6 @@ XMBN1 VBN IB1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMBN2 VBN VBN VSS VSS sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tails, 1.0 uA each as ten 2u fingers of the bias unit, long for output resistance and pair-to-pair matching
-* (the IREF mirror runs about 27 % high at 27 C, because its outputs sit at 0.5 V against 0.19 V on its diode)
 XMT1 S1 IB1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 XMT2 S2 IB1 VDD VDD sg13_lv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 
