@@ -9,9 +9,9 @@ wimqfg wake_channel: the channel's wake-up with the sequencer's outputs replayed
 .param tclk={1/32768} tedge={tclk/2048} t_pd={2*tclk}
 .param t_gate={t_pd+(2.25+n_bias)*tclk} t_fs={t_gate+n_gate*tclk} t_ready={t_fs+n_fs*tclk}
 
-* controls: power-down until t_pd, then the replayed sequence; the dc values are the READY state, which the
-* settled operating point after the transient takes
-vdd vdd 0 {vdd}
+* supply up from 0 V with the controls in power-down, then the replayed sequence from t_pd; the dc values are the
+* READY state, which the settled operating point after the transient takes
+vdd vdd 0 dc {vdd} pwl(0 0 {tclk/2} {vdd})
 iref 0 iref 100n
 riref iref 0 1g
 vmb mb0 0 {emg*vdd}
