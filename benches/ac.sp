@@ -83,7 +83,7 @@ foreach emg 0 1
 
   * junctions on the A, B and gate nodes, p side less n side in mV, the worse of P and N: input sources and drains
   * on their wells, the A-side pseudo-resistors and switches in the VCM well, the B-side switches in the output's
-  * well and the B-side pseudo-resistors in their own, and the leakers' VGB side in the gate's well
+  * well and the B-side pseudo-resistors in their own, and the leakers' gate side in their VCM well
   let s1 = v(xdut.xcore.xfdda.s1)
   let s2 = v(xdut.xcore.xfdda.s2)
   let dp = v(xdut.xcore.xfdda.dp)
@@ -93,7 +93,6 @@ foreach emg 0 1
   let bp = v(xdut.bp)
   let bn = v(xdut.bn)
   let vcm = v(xdut.vcm)
-  let vgb = v(xdut.vgb)
   let jn_{$mode}_source_a_mv = worse(s1 - ap, s1 - an) * 1e3
   let jn_{$mode}_source_b_mv = worse(s2 - bp, s2 - bn) * 1e3
   let jn_{$mode}_drain_a_mv = worse(dp - ap, dn - an) * 1e3
@@ -101,7 +100,7 @@ foreach emg 0 1
   let jn_{$mode}_a_vcm_mv = worse(ap - vcm, an - vcm) * 1e3
   let jn_{$mode}_b_out_mv = worse(bp - v(outp), bn - v(outn)) * 1e3
   let jn_{$mode}_b_well_mv = worse(bp - v(xdut.xfb.wp), bn - v(xdut.xfb.wn)) * 1e3
-  let jn_{$mode}_gate_mv = (vgb - least(least(v(xdut.gap), v(xdut.gan)), least(v(xdut.gbp), v(xdut.gbn)))) * 1e3
+  let jn_{$mode}_gate_mv = (worse(worse(v(xdut.gap), v(xdut.gan)), worse(v(xdut.gbp), v(xdut.gbn))) - vcm) * 1e3
   print jn_{$mode}_source_a_mv jn_{$mode}_source_b_mv jn_{$mode}_drain_a_mv jn_{$mode}_drain_b_mv
   print jn_{$mode}_a_vcm_mv jn_{$mode}_b_out_mv jn_{$mode}_b_well_mv jn_{$mode}_gate_mv
 

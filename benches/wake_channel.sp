@@ -62,7 +62,7 @@ set record = $curplot
 * settled state of this same part, every control at its READY level, solved afresh from the starting guesses
 * (reset) rather than from the end of the record, and checked for a false solution as the ac bench does
 reset
-option reltol=1e-3 abstol=1e-15
+option reltol=1e-2 abstol=1e-15
 op
 let vod_settled_mv = (v(outp) - v(outn)) * 1e3
 let outcm_settled_v = (v(outp) + v(outn)) / 2

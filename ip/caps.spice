@@ -22,11 +22,6 @@ XDAP AP AP VSS isolbox w=6.78u l=3.9u mf=2
 XDAN AN AN VSS isolbox w=6.78u l=3.9u mf=2
 XDBP BP BP VSS isolbox w=6.78u l=3.9u mf=2
 XDBN BN BN VSS isolbox w=6.78u l=3.9u mf=2
-* leaker wells, one 8u x 48u well on each gate
-XDGAP GAP GAP VSS isolbox w=8u l=48u
-XDGAN GAN GAN VSS isolbox w=8u l=48u
-XDGBP GBP GBP VSS isolbox w=8u l=48u
-XDGBN GBN GBN VSS isolbox w=8u l=48u
 
 * wire loads
 XW1 ZP VSS cparasitic c=150f

@@ -52,6 +52,8 @@ XW1 AP VSS cparasitic c=50f
 XW2 AN VSS cparasitic c=50f
 XW3 BP VSS cparasitic c=50f
 XW4 BN VSS cparasitic c=50f
+* the core's four leaker wells on VCM, 8u x 48u each, here because the core's extraction gives no n-well junction
+XDGL VCM VCM VSS isolbox w=8u l=48u mf=4
 * wells of the B-side pseudo-resistors, 3u x 81u each
 XDWP WP WP VSS isolbox w=3u l=81u
 XDWN WN WN VSS isolbox w=3u l=81u

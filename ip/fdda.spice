@@ -1,6 +1,6 @@
 * fully differential difference amplifier with bulk-driven quasi-floating-gate input pairs
 
-.subckt fdda VDD VSS AP AN BP BN GAP GAN GBP GBN O1P O1N OUTP OUTN VGB VGR0 IB1 IB2 CMC FSG
+.subckt fdda VDD VSS AP AN BP BN GAP GAN GBP GBN O1P O1N OUTP OUTN VGB VGR0 VCM IB1 IB2 CMC FSG
 
 * tail and load bias from IB1
 XMB1 IB1 IB1 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -55,17 +55,19 @@ XM3CN OUTN VNC D3N VSS sg13_lv_nmos w=10u l=1u ng=2
 XMBC1 VNC IB2 VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBC2 VNC VNC VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* qfg leakers, anti-parallel PMOS diodes in a well on their gate, so that no junction on the gate is forward
-* biased; W/L 0.03 keeps the gate about 0.13 V above VGB at the gate current, and 100 um2 because below the gate
-* corner their own flicker lands on the gate
-XLAP1 VGB VGB GAP GAP sg13_lv_pmos w=1.7u l=57u ng=1
-XLAP2 GAP GAP VGB GAP sg13_lv_pmos w=1.7u l=57u ng=1
-XLAN1 VGB VGB GAN GAN sg13_lv_pmos w=1.7u l=57u ng=1
-XLAN2 GAN GAN VGB GAN sg13_lv_pmos w=1.7u l=57u ng=1
-XLBP1 VGB VGB GBP GBP sg13_lv_pmos w=1.7u l=57u ng=1
-XLBP2 GBP GBP VGB GBP sg13_lv_pmos w=1.7u l=57u ng=1
-XLBN1 VGB VGB GBN GBN sg13_lv_pmos w=1.7u l=57u ng=1
-XLBN2 GBN GBN VGB GBN sg13_lv_pmos w=1.7u l=57u ng=1
+* qfg leakers, anti-parallel PMOS diodes in wells on VCM, above both the gate and VGB, so that no junction on a gate
+* is forward biased awake; a well on the gate itself went 0.2 V below the substrate when the output clamps pulled B
+* and, through cq, the gate down at power-down, and the supply bench then stopped at fast
+* W/L 0.03 keeps the gate about 0.13 V above VGB at the gate current, and 100 um2 because below the gate corner
+* their own flicker lands on the gate
+XLAP1 VGB VGB GAP VCM sg13_lv_pmos w=1.7u l=57u ng=1
+XLAP2 GAP GAP VGB VCM sg13_lv_pmos w=1.7u l=57u ng=1
+XLAN1 VGB VGB GAN VCM sg13_lv_pmos w=1.7u l=57u ng=1
+XLAN2 GAN GAN VGB VCM sg13_lv_pmos w=1.7u l=57u ng=1
+XLBP1 VGB VGB GBP VCM sg13_lv_pmos w=1.7u l=57u ng=1
+XLBP2 GBP GBP VGB VCM sg13_lv_pmos w=1.7u l=57u ng=1
+XLBN1 VGB VGB GBN VCM sg13_lv_pmos w=1.7u l=57u ng=1
+XLBN2 GBN GBN VGB VCM sg13_lv_pmos w=1.7u l=57u ng=1
 
 * gate resets to VGR, a node that floats once they open, so that an open reset has no voltage across it; L = 4u
 * keeps their off conductance, whose noise lands on the gates, small at 70 C and still resets 80 pF in 0.1 ms

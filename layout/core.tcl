@@ -32,14 +32,14 @@ set devices {
     M3CN  nmos 5    1    2   OUTN VNC  D3N  VSS
     MBC1  pmos 2    4    1   VNC  IB2  VDD  VDD
     MBC2  nmos 0.5  8    1   VNC  VNC  VSS  VSS
-    LAP1  pmos 1.7  57   1   VGB  VGB  GAP  GAP
-    LAP2  pmos 1.7  57   1   GAP  GAP  VGB  GAP
-    LAN1  pmos 1.7  57   1   VGB  VGB  GAN  GAN
-    LAN2  pmos 1.7  57   1   GAN  GAN  VGB  GAN
-    LBP1  pmos 1.7  57   1   VGB  VGB  GBP  GBP
-    LBP2  pmos 1.7  57   1   GBP  GBP  VGB  GBP
-    LBN1  pmos 1.7  57   1   VGB  VGB  GBN  GBN
-    LBN2  pmos 1.7  57   1   GBN  GBN  VGB  GBN
+    LAP1  pmos 1.7  57   1   VGB  VGB  GAP  VCM
+    LAP2  pmos 1.7  57   1   GAP  GAP  VGB  VCM
+    LAN1  pmos 1.7  57   1   VGB  VGB  GAN  VCM
+    LAN2  pmos 1.7  57   1   GAN  GAN  VGB  VCM
+    LBP1  pmos 1.7  57   1   VGB  VGB  GBP  VCM
+    LBP2  pmos 1.7  57   1   GBP  GBP  VGB  VCM
+    LBN1  pmos 1.7  57   1   VGB  VGB  GBN  VCM
+    LBN2  pmos 1.7  57   1   GBN  GBN  VGB  VCM
     RAP   nmos 0.15 4    1   GAP  FSG  VGR  VSS
     RAN   nmos 0.15 4    1   GAN  FSG  VGR  VSS
     RBP   nmos 0.15 4    1   GBP  FSG  VGR  VSS
@@ -82,7 +82,7 @@ set capacitors {
 }
 
 # rows from the resistors up: devices left to right; a row marked own gives each device a well of its own and a guard ring
-# the 57 um leakers go two to a row, in a well on their own gate
+# the 57 um leakers go two to a row, in a well on VCM
 set rows {
     {MLFP MLTP MLTN MLFN MBN2 MPC2 RB3 RB4 RBS RBIN}
     {MCD1 MCD2 MBC2 M3P M3CP M3CN M3N RT1 RT2 RAP RAN RBP RBN}

@@ -80,7 +80,7 @@ test ac-2.6 {a false operating point gives no figure} -body {
 
 deck_cleanup
 # the stand-in holds S1 and S2 at 0.75 VDD, the drains at 0.5 VDD, the B nodes and outputs at VCM (0.5 VDD), the A
-# nodes skew volts either side of it, VGB at 0.1 VDD, the gates at 0.2 VDD and the B-side cells' sources at 0.6 VDD
+# nodes skew volts either side of it, the gates at 0.2 VDD and the B-side cells' sources at 0.6 VDD
 proc junction_names {mode} {
     lmap name {source_a source_b drain_a drain_b a_vcm b_out b_well gate} {string cat jn_ ${mode}_ $name _mv}
 }
@@ -89,7 +89,7 @@ test ac-4.1 {junction levels in mV, the forward side of the A pair picked whiche
     set up [deck_pick [run_deck ac chan_band [dict merge $band {skew 0.01}]] [junction_names ecg]]
     set down [deck_pick [run_deck ac chan_band [dict merge $band {skew -0.01}]] [junction_names emg]]
     lmap value [concat $up $down] {expr {round($value * 100) / 100.0}}
-} -result [concat {235.0 225.0 10.0 0.0 10.0 0.0 -90.0 -90.0} {235.0 225.0 10.0 0.0 10.0 0.0 -90.0 -90.0}]
+} -result [concat {235.0 225.0 10.0 0.0 10.0 0.0 -90.0 -270.0} {235.0 225.0 10.0 0.0 10.0 0.0 -90.0 -270.0}]
 
 test ac-4.2 {the replica margin is the least of the three cells, whichever side is lower} -body {
     set first [deck_pick [run_deck ac chan_band [dict merge $band {rep_p 0.12 rep_n 0.08 rep_a 0.1}]] pr_ecg_margin_mv]

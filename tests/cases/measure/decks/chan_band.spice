@@ -43,8 +43,6 @@ eap ap skp vcm VSS 1
 vskp skp VSS {skew}
 ean an skn vcm VSS 1
 vskn skn VSS {-skew}
-rvg1 VDD vgb 9meg
-rvg2 vgb VSS 1meg
 ebp bp VSS vcm VSS 1
 ebn bn VSS vcm VSS 1
 egap gap VSS VDD VSS 0.2
