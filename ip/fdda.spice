@@ -57,7 +57,7 @@ XMBC2 VNC VNC VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u p
 
 * qfg leakers, anti-parallel PMOS diodes in wells on VCM, above both the gate and VGB, so that no junction on a gate
 * is forward biased awake; a well on the gate itself went 0.2 V below the substrate when the output clamps pulled B
-* and, through cq, the gate down at power-down, and the supply bench then stopped at fast
+* and, through cq, the gate below VSS at power-down
 * W/L 0.03 keeps the gate about 0.13 V above VGB at the gate current, and 100 um2 because below the gate corner
 * their own flicker lands on the gate
 XLAP1 VGB VGB GAP VCM sg13_lv_pmos w=1.7u l=57u ng=1
