@@ -33,7 +33,9 @@ cready ready 0 10f
 
 * the standard cells on transistors need the tight relative, charge and truncation tolerances at every clock edge;
 * the 1 us step limit stays: 10 us stopped the ecg deck with a timestep too small at a well diode
-.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-15 trtol=1 gmin=1e-14 klu
+* trapezoidal integration, because with gear the step collapsed to 1.25e-18 s at the PD edge that powers the awake
+* channel down at fast, whatever the step limit, solver or gmin
+.option method=trap reltol=1e-4 itl1=1000 chgtol=1e-15 trtol=1 gmin=1e-14 klu
 .save v(vdd) v(ready) v(outp) v(outn) i(vdd)
 .save @n.xdut.xhdr.nsg13_lv_pmos[ids] @r.xdut.xrs.r1[i] @r.xdut.xrk.r1[i] @r.xdut.xrc.r1[i]
 .save @n.xdut.xch.xbias.xpu1.nsg13_lv_pmos[ids] @n.xdut.xch.xbias.xpu2.nsg13_lv_pmos[ids]

@@ -1,6 +1,6 @@
 * capacitive gain network, sub-hertz pseudo-resistors and their fast-settle switches
 
-.subckt fbnet VSS INP INN AP AN BP BN OUTP OUTN VCM VPR FS FSB VDD
+.subckt fbnet VSS INP INN AP AN BP BN OUTP OUTN VCM VPR FS FSB VDD BIAS_EN
 
 * input caps, 61.8 pF, 3 % above 100 cf to make up for the loop gain at 20 Hz, which is lowest at 70 C; bottom plate on the electrode side
 XCINP AP INP cap_cmim w=202.94u l=202.94u
@@ -34,6 +34,9 @@ XGRA VDD VSS VCM GRA WA VPB VPR prgate
 * source line of the cells, one 0.5 nA unit of VPR into a diode of the source unit
 XPBD VPB VPB VDD VDD sg13_lv_pmos w=1u l=16u ng=1
 XPBM VPB VPR VSS VSS sg13_lv_nmos w=1u l=20u ng=1
+* pull-up in power-down, as for the bias bank's PMOS lines: left to the diode alone, VPB sat near VDD less a
+* threshold and the three cells' sources leaked 2.7 nA each at 70 C, fast
+XPBU VPB BIAS_EN VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * fast-settle switches, PMOS in the low-impedance side's well so that no junction leaks into A or B
 XSAP AP FSB VCM VCM sg13_lv_pmos w=0.3u l=0.13u ng=1

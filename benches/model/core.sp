@@ -34,7 +34,7 @@ vinn inn 0 dc 0 ac {-0.5*ain}
 
 * gain network on the A and B nodes; its return follows the outputs at DC through 1 Gohm and 1 F and carries the
 * B-side drive, so the loop is open from about 1e-10 Hz up while the operating point is that of the closed loop
-xfb 0 inp inn ap an bp bn retp retn vcm vpr fs fsb vdd fbnet
+xfb 0 inp inn ap an bp bn retp retn vcm vpr fs fsb vdd en fbnet
 rdcp outp holdp 1g
 cdcp holdp 0 1
 rdcn outn holdn 1g
@@ -43,7 +43,7 @@ vretp retp holdp dc 0 ac {0.5*bin}
 vretn retn holdn dc 0 ac {-0.5*bin}
 
 * the gain network's load on the outputs, from a second copy whose A side is grounded
-xload 0 0 0 lap lan lbp lbn outp outn vcm vpr fs fsb vdd fbnet
+xload 0 0 0 lap lan lbp lbn outp outn vcm vpr fs fsb vdd en fbnet
 
 * adc sampling load
 clp outp 0 2p

@@ -13,14 +13,15 @@ vinn inn 0 dc 0
 vbn bn 0 dc {bp_v}
 vretn retn 0 dc {out_v}
 
-* supply of the pseudo-resistors' gate cells, whose sink line VPR is held at the core bench's level
+* supply and enable of the pseudo-resistors' gate cells, whose sink line VPR is held at the core bench's level
 vdd vdd 0 {vdd}
+ven en 0 {vdd}
 
 * switches open, as in READY
 vfs fs 0 0
 vfsb fsb 0 {vdd}
 
-xfb 0 inp inn ap an bp bn retp retn vcm vpr fs fsb vdd fbnet
+xfb 0 inp inn ap an bp bn retp retn vcm vpr fs fsb vdd en fbnet
 vvpr vpr 0 {vpr_v}
 
 .param ap_v=0.45 bp_v=0.45 out_v=0.45 vcm_v=0.45 vpr_v=0.3
