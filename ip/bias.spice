@@ -89,7 +89,7 @@ XPRC PRZ VPA VDD VDD sg13_lv_pmos w=1u l=200u ng=1
 XPRM PRZ VPR VSS VSS sg13_lv_nmos w=1u l=20u ng=1
 XPRF VDD PRZ VPR VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * the unit's drain pulled to VSS in power-down, because left floating it turned the follower on and raised VPR to
-* 0.4 V, whose sinks then drew about 20 nA at 70 C, fast; two short devices in series leak little into it awake
+* 0.4 V there; two short devices in series leak little into it awake
 XPDZ1 PRZ ENB PDZ VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPDZ2 PDZ ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * follower load, ten units as a diode

@@ -27,16 +27,19 @@ XPBN1 BN GRN MN WN sg13_lv_pmos w=0.15u l=78u ng=1
 XPBN2 OUTN GRN MN WN sg13_lv_pmos w=0.15u l=78u ng=1
 
 * gate bias cells, one on each common node and one on VCM
-XGRP VDD VSS MP GRP WP VPB VPR prgate
-XGRN VDD VSS MN GRN WN VPB VPR prgate
-XGRA VDD VSS VCM GRA WA VPB VPR prgate
+XGRP VDD VSS MP GRP WP VPB VPR VDDC prgate
+XGRN VDD VSS MN GRN WN VPB VPR VDDC prgate
+XGRA VDD VSS VCM GRA WA VPB VPR VDDC prgate
 
 * source line of the cells, one 0.5 nA unit of VPR into a diode of the source unit
-XPBD VPB VPB VDD VDD sg13_lv_pmos w=1u l=16u ng=1
+XPBD VPB VPB VDDC VDD sg13_lv_pmos w=1u l=16u ng=1
 XPBM VPB VPR VSS VSS sg13_lv_nmos w=1u l=20u ng=1
-* pull-up in power-down, as for the bias bank's PMOS lines: left to the diode alone, VPB sat near VDD less a
-* threshold and the three cells' sources leaked 2.7 nA each at 70 C, fast
-XPBU VPB BIAS_EN VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* supply of the cells' source line and cascodes, open in power-down, where the sources leaked 2.7 nA and the cascodes
+* 1.6 nA a cell at 70 C, fast; a pull-up on VPB instead moved the 0.5 nA line with its own off current; 1u/0.5u drops
+* nothing at the cells' 9 nA awake
+XOFP OFF BIAS_EN VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XOFN OFF BIAS_EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XHC VDDC OFF VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1
 
 * fast-settle switches, PMOS in the low-impedance side's well so that no junction leaks into A or B
 XSAP AP FSB VCM VCM sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -74,17 +77,17 @@ XW6 INN VSS cparasitic c=240f
 * that the replica, twenty times denser than the pseudo-resistors, keeps 4 Ut across it at the fast corner, where
 * they are biased near zero Vsg; the loop has two NMOS and two PMOS, so both thresholds cancel
 
-.subckt prgate VDD VSS REF GATE H VPB VNB
+.subckt prgate VDD VSS REF GATE H VPB VNB VDDC
 
 * sources and sinks in 0.5 nA units of VPB and VNB
-XSH H VPB VDD VDD sg13_lv_pmos w=3u l=16u ng=3
+XSH H VPB VDDC VDD sg13_lv_pmos w=3u l=16u ng=3
 XSY Y VNB VSS VSS sg13_lv_nmos w=3u l=20u ng=3
 XSG GATE VNB VSS VSS sg13_lv_nmos w=1u l=20u ng=1
 
 * follower, one unit; its drain held about 0.1 V above its gate by the cascode, because with the drain on VDD
 * its gate-drain tunnelling into REF reached 0.35 pA per um at the fast corner
 XNF D REF Y VSS sg13_lv_nmos w=2u l=2u ng=1
-XNC VDD H D VSS sg13_lv_nmos w=4u l=1u ng=4
+XNC VDDC H D VSS sg13_lv_nmos w=4u l=1u ng=4
 
 * diode of ten follower units in series, 1 nA
 XN1A H H Q1 VSS sg13_lv_nmos w=2u l=2u ng=1
