@@ -46,7 +46,7 @@ cln outn 0 2p
 
 * the transient keeps ngspice's default abstol, which at 1e-15 made it fifty times slower; the operating point
 * below is solved at 1e-15
-.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-15 trtol=1 gmin=1e-15 klu
+.option method=gear reltol=1e-4 itl1=1000 chgtol=1e-15 trtol=1 gmin=1e-15
 .save v(vdd) v(pd) v(ready) v(outp) v(outn) v(xdut.vcm) v(xdut.ap) v(xdut.bp)
 .tran 1u {t_pd+2.6m}
 

@@ -26,7 +26,7 @@ proc band_names {mode} {
 
 # ECG peaks near 266 Hz, far above 20 Hz, as the fast corner did; EMG has other corners and gain
 set band {
-    vdd 0.9 outcm_error 0 cin_p 1e-15 cin_n 1e-15 skew 0 rep_p 0.1 rep_n 0.1 rep_a 0.1
+    vdd 0.9 outcm_error 0 cin_p 1e-15 cin_n 1e-15 skew 0 rep_p 0.1 rep_n 0.1 rep_a 0.1 offset 0
     gain_ecg 100 fl_ecg 42 fh_ecg 1680
     gain_emg 90 fl_emg 10 fh_emg 3000
 }

@@ -6,7 +6,7 @@ namespace import ::math::complexnumbers::*
 set relative 1e-4
 
 set channel {
-    vdd 0.9 outcm_error 0 cin_p 12e-12 cin_n 10e-12 skew 0 rep_p 0.1 rep_n 0.1 rep_a 0.1
+    vdd 0.9 outcm_error 0 cin_p 12e-12 cin_n 10e-12 skew 0 rep_p 0.1 rep_n 0.1 rep_a 0.1 offset 0
     gain_ecg 100 fl_ecg 0.5 fh_ecg 1000
     gain_emg 90 fl_emg 10 fh_emg 3000
 }

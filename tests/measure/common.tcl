@@ -111,3 +111,57 @@ proc expected_margin {gain poles} {
     set fc [bisect_fc $gain $poles 1.0 1e7]
     list $fc [expr {180.0 + [loop_deg $fc $poles]}]
 }
+
+# a post script as the signoff runs it, status and both streams kept apart
+proc run_post {bench folder} {
+    set script [file join $::root benches post $bench.tcl]
+    lassign [chan pipe] error_read error_write
+    set saved [array get ::env SIGNOFF_DIR]
+    if {$folder eq {}} {
+        unset -nocomplain ::env(SIGNOFF_DIR)
+    } else {
+        set ::env(SIGNOFF_DIR) $folder
+    }
+    set status 0
+    if {[catch {exec [info nameofexecutable] $script 2>@ $error_write} output options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            close $error_write
+            close $error_read
+            return -options $options $output
+        }
+        set status $code
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    close $error_write
+    set errors [string trim [read $error_read]]
+    close $error_read
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    array set ::env $saved
+    dict create status $status output $output errors $errors
+}
+
+# figures a post script printed, each as name = number on a line of its own
+proc figures {run} {
+    set figures [dict create]
+    foreach line [split [dict get $run output] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc pick {run names} {
+    set figures [figures $run]
+    lmap name $names {
+        if {![dict exists $figures $name]} {
+            return "no $name, status [dict get $run status]: [dict get $run errors]"
+        }
+        dict get $figures $name
+    }
+}
+
+proc failure {run} {
+    list [dict get $run status] [dict get $run errors]
+}

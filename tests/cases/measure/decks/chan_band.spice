@@ -1,6 +1,6 @@
 * stand-in for the channel with a known response: an ideal band-pass in each mode, blended by MODE_BIAS
 * parameters: gain, low and high corner of each mode, the output common-mode error, the input capacitances, the
-* A nodes' skew about VCM and the source-gate voltages of the pseudo-resistor gate cells' replicas
+* A nodes' skew about VCM, the source-gate voltages of the pseudo-resistor gate cells' replicas and the output offset
 
 .subckt fakecmfb VDD VSS
 rs1 VDD sc 1meg
@@ -77,6 +77,9 @@ clm lm VSS {1 / (6.283185307179586 * fh_emg * 1k)}
 bod od VSS v = v(le) * (1 - v(MODE_BIAS) / v(VDD)) + v(lm) * v(MODE_BIAS) / v(VDD)
 eocm ocm vcm cm_error 0 1
 vcme cm_error 0 {outcm_error}
-eop OUTP ocm od VSS 0.5
-eon OUTN ocm od VSS -0.5
+* a differential offset at DC (the operating point), none in a transient
+vofp ofp ocm dc {offset/2} pwl(0 0 1 0)
+vofn ofn ocm dc {-offset/2} pwl(0 0 1 0)
+eop OUTP ofp od VSS 0.5
+eon OUTN ofn od VSS -0.5
 .ends chan
