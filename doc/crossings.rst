@@ -56,7 +56,7 @@ Corners
 Results
 -------
 
-Run of revision 2168acb with the benches ac, wakeup. Each cell gives the figure and signoff's verdict on the schematics.
+Run of revision ff97f72 with the benches ac, wakeup. Each cell gives the figure and signoff's verdict on the schematics.
 
 .. list-table::
    :header-rows: 1
@@ -70,77 +70,89 @@ Run of revision 2168acb with the benches ac, wakeup. Each cell gives the figure 
      - ss_bcs
      - ff_wcs
    * - gain_ecg
-     - 40.03 dB met
-     - 39.71 dB met
+     - 40.05 dB met
+     - 39.75 dB met
+     - 40.13 dB met
+     - 40.13 dB met
      - 40.11 dB met
-     - 40.1 dB met
-     - 40.06 dB met
-     - 39.85 dB met
+     - 39.87 dB met
    * - gain_emg
-     - 40.09 dB met
-     - 39.99 dB met
-     - 40.19 dB met
-     - 40.16 dB met
-     - 40.07 dB met
-     - 40.11 dB met
+     - 40.15 dB met
+     - 40.06 dB met
+     - 40.2 dB met
+     - 40.2 dB met
+     - 40.21 dB met
+     - 40.13 dB met
    * - fhigh_ecg
-     - 975.9 Hz met
-     - 980.3 Hz met
-     - 1199 Hz met
-     - 1214 Hz met
-     - 1333 Hz met
-     - 893.7 Hz met
+     - 1015 Hz met
+     - 1016 Hz met
+     - 1223 Hz met
+     - 1219 Hz met
+     - 1340 Hz met
+     - 922.8 Hz met
    * - fhigh_emg
-     - 2191 Hz met
-     - 2212 Hz met
-     - 2589 Hz met
-     - 2638 Hz met
-     - 2841 Hz met
-     - 2032 Hz met
+     - 2259 Hz met
+     - 2303 Hz met
+     - 2683 Hz met
+     - 2668 Hz met
+     - 2912 Hz met
+     - 2110 Hz met
    * - wakeup
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.7401 ms met
+     - 0.7401 ms met
+     - 0.7401 ms met
+     - 0.7401 ms met
+     - 0.7401 ms met
+     - 0.7401 ms met
    * - wakeup_stretch
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.7401 ms met
+     - 0.7401 ms met
+     - 0.7401 ms met
+     - 0.7401 ms met
+     - 0.7401 ms met
+     - 0.7401 ms met
    * - hp_ecg
-     - 0.6348 Hz met
-     - 1.815 Hz missed
-     - 0.1084 Hz met
-     - 0.0544 Hz met
-     - 0.0717 Hz met
-     - 0.7066 Hz met
+     - 0.6557 Hz met
+     - 1.833 Hz missed
+     - 0.5411 Hz met
+     - 0.6084 Hz met
+     - 0.5082 Hz met
+     - 0.798 Hz met
    * - hp_emg
-     - 2.049 Hz missed
-     - 2.862 Hz missed
-     - 0.1148 Hz met
-     - 0.09024 Hz met
-     - 0.1287 Hz met
-     - 0.6805 Hz met
+     - 1.224 Hz missed
+     - 2.282 Hz missed
+     - 0.5119 Hz met
+     - 0.5951 Hz met
+     - 0.4345 Hz met
+     - 0.9045 Hz met
+   * - hp_ecg_mismatch
+     - 1.616 Hz missed
+     - 2.654 Hz missed
+     - 0.7496 Hz met
+     - not measured
+     - not measured
+     - 1.268 Hz missed
+   * - hp_emg_mismatch
+     - 2.846 Hz missed
+     - 2.971 Hz missed
+     - 0.7051 Hz met
+     - not measured
+     - not measured
+     - 1.194 Hz missed
 
 Failures
 --------
 
-- ss_0v8_70c: wakeup not measured, 1 of 1 runs gave no value: at ss_0v8_70c, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is -0.039934867693999995 from the reference at the end of the record, beyond 0.010; see build/crossings/ss_0v8_70c/spec/wakeup/ss_0v8_70c/post.log
-- ss_0v8_70c: wakeup_stretch not measured, 1 of 1 runs gave no value: at ss_0v8_70c, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is -0.039934867693999995 from the reference at the end of the record, beyond 0.010; see build/crossings/ss_0v8_70c/spec/wakeup/ss_0v8_70c/post.log
-- ss_0v8_70c: hp_emg missed on the schematic, 2.049097 Hz (at most 1) at ss_0v8_70c
-- ff_0v8_70c: wakeup not measured, 1 of 1 runs gave no value: at ff_0v8_70c, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is 0.1313279375096 from the reference at the end of the record, beyond 0.010; see build/crossings/ff_0v8_70c/spec/wakeup/ff_0v8_70c/post.log
-- ff_0v8_70c: wakeup_stretch not measured, 1 of 1 runs gave no value: at ff_0v8_70c, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is 0.1313279375096 from the reference at the end of the record, beyond 0.010; see build/crossings/ff_0v8_70c/spec/wakeup/ff_0v8_70c/post.log
-- ff_0v8_70c: hp_ecg missed on the schematic, 1.815106 Hz (at most 1) at ff_0v8_70c
-- ff_0v8_70c: hp_emg missed on the schematic, 2.86204 Hz (at most 1) at ff_0v8_70c
-- sf_0v8_0c: wakeup not measured, 1 of 1 runs gave no value: at sf_0v8_0c, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is 0.20694751725935 from the reference at the end of the record, beyond 0.010; see build/crossings/sf_0v8_0c/spec/wakeup/sf_0v8_0c/post.log
-- sf_0v8_0c: wakeup_stretch not measured, 1 of 1 runs gave no value: at sf_0v8_0c, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is 0.20694751725935 from the reference at the end of the record, beyond 0.010; see build/crossings/sf_0v8_0c/spec/wakeup/sf_0v8_0c/post.log
-- fs_0v8_0c: wakeup not measured, 1 of 1 runs gave no value: at fs_0v8_0c, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is 0.1700939435852 from the reference at the end of the record, beyond 0.010; see build/crossings/fs_0v8_0c/spec/wakeup/fs_0v8_0c/post.log
-- fs_0v8_0c: wakeup_stretch not measured, 1 of 1 runs gave no value: at fs_0v8_0c, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is 0.1700939435852 from the reference at the end of the record, beyond 0.010; see build/crossings/fs_0v8_0c/spec/wakeup/fs_0v8_0c/post.log
-- ss_bcs: wakeup not measured, 1 of 1 runs gave no value: at ss_bcs, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is 0.09166891183599998 from the reference at the end of the record, beyond 0.010; see build/crossings/ss_bcs/spec/wakeup/ss_bcs/post.log
-- ss_bcs: wakeup_stretch not measured, 1 of 1 runs gave no value: at ss_bcs, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is 0.09166891183599998 from the reference at the end of the record, beyond 0.010; see build/crossings/ss_bcs/spec/wakeup/ss_bcs/post.log
-- ff_wcs: wakeup not measured, 1 of 1 runs gave no value: at ff_wcs, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is 0.2797487686034 from the reference at the end of the record, beyond 0.010; see build/crossings/ff_wcs/spec/wakeup/ff_wcs/post.log
-- ff_wcs: wakeup_stretch not measured, 1 of 1 runs gave no value: at ff_wcs, the post of bench wakeup exited with 1: wakeup: differential output: signal never settles: it is 0.2797487686034 from the reference at the end of the record, beyond 0.010; see build/crossings/ff_wcs/spec/wakeup/ff_wcs/post.log
+- ss_0v8_70c: hp_emg missed on the schematic, 1.22404 Hz (at most 1) at ss_0v8_70c
+- ss_0v8_70c: hp_ecg_mismatch missed on the schematic, 1.61596 Hz (at most 1) at ss_0v8_70c sample 1; 10 values from 0.64755 to 1.616, 4 outside
+- ss_0v8_70c: hp_emg_mismatch missed on the schematic, 2.845624 Hz (at most 1) at ss_0v8_70c sample 1; 10 values from 1.0928 to 2.8456, 10 outside
+- ff_0v8_70c: hp_ecg missed on the schematic, 1.833219 Hz (at most 1) at ff_0v8_70c
+- ff_0v8_70c: hp_emg missed on the schematic, 2.282331 Hz (at most 1) at ff_0v8_70c
+- ff_0v8_70c: hp_ecg_mismatch missed on the schematic, 2.653552 Hz (at most 1) at ff_0v8_70c sample 8; 10 values from 1.7416 to 2.6536, 10 outside
+- ff_0v8_70c: hp_emg_mismatch missed on the schematic, 2.971273 Hz (at most 1) at ff_0v8_70c sample 8; 10 values from 2.3336 to 2.9713, 10 outside
+- fs_0v8_0c: hp_ecg_mismatch not measured, 4 of 10 runs gave no value: at fs_0v8_0c sample 1, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 7 more; see build/crossings/fs_0v8_0c/spec/ac/fs_0v8_0c_sample_1/run.log
+- fs_0v8_0c: hp_emg_mismatch not measured, 5 of 10 runs gave no value: at fs_0v8_0c sample 8, no line 'flow_emg_hz = number' was printed (only: op_ecg_vcm_v, op_ecg_outcm_v, op_ecg_ap_v, op_ecg_bp_v, op_ecg_gap_v, op_ecg_gbp_v, op_ecg_o1p_v, op_ecg_idd_ua and 22 more); see build/crossings/fs_0v8_0c/spec/ac/fs_0v8_0c_sample_8/run.log
+- ss_bcs: hp_ecg_mismatch not measured, 8 of 10 runs gave no value: at ss_bcs sample 1, the post of bench ac exited with 1: op: /work/main/build/crossings/ss_bcs/spec/ac/ss_bcs_sample_1/run.log line 43: the DC operating point did not converge ("Note: Transient op started"); see build/crossings/ss_bcs/spec/ac/ss_bcs_sample_1/post.log
+- ss_bcs: hp_emg_mismatch not measured, 8 of 10 runs gave no value: at ss_bcs sample 1, the post of bench ac exited with 1: op: /work/main/build/crossings/ss_bcs/spec/ac/ss_bcs_sample_1/run.log line 43: the DC operating point did not converge ("Note: Transient op started"); see build/crossings/ss_bcs/spec/ac/ss_bcs_sample_1/post.log
+- ff_wcs: hp_ecg_mismatch missed on the schematic, 1.26843 Hz (at most 1) at ff_wcs sample 8; 10 values from 0.76039 to 1.2684, 2 outside
+- ff_wcs: hp_emg_mismatch missed on the schematic, 1.194179 Hz (at most 1) at ff_wcs sample 1; 10 values from 0.88356 to 1.1942, 4 outside
