@@ -40,13 +40,15 @@ Pins
 Operation
 ---------
 
-The amplifier is a two-stage fully differential difference amplifier. Its output is A[(AP - AN) - (BP - BN)]. Pair 1 takes the electrodes through Cin (61.8 pF) on the wells of its input devices (AP, AN), and pair 2 takes the outputs through the divider Cf (0.6 pF, output to B) and C2 (61.2 pF, B to VSS) on its wells (BP, BN). Each input device is two 5u/2u PMOS halves in wells of their own, and an 80 pF capacitor Cq couples each well to its device's gate. A pair of 1u/100u PMOS leakers holds each gate near VGB (0.10 VDD) and carries the gate's own tunnelling current, 4 pA at 27 C and 15 pA at 70 C on the fast corner. The input drains are cascoded on VGB, so that they sit within about 50 mV of their wells and the drain junctions leak almost nothing into them. Pseudo-resistors tie the A nodes to VCM and the B nodes to their outputs, so the DC gain is one and the electrode offset is blocked. The B-side pseudo-resistors (0.15u/800u) have their gates on VPR, which a device of their kind sets from VCM, so they are held off by the same margin at every corner and the lower corner stays below 1 Hz. The passband gain is Cin/Cf, set 3 % above 100 to make up for the loop gain at 20 Hz, which is lowest at 70 C.
+The amplifier is a two-stage fully differential difference amplifier. Its output is A[(AP - AN) - (BP - BN)]. Pair 1 takes the electrodes through Cin (61.8 pF) on the wells of its input devices (AP, AN), and pair 2 takes the outputs through the divider Cf (0.6 pF, output to B) and C2 (61.2 pF, B to VSS) on its wells (BP, BN). Each input device is two 5u/2u PMOS halves in wells of their own, and an 80 pF capacitor Cq couples each well to its device's gate. A pair of 1.7u/57u PMOS leakers, in a well on VCM so that no junction on the gate is forward biased, holds each gate above VGB and carries the gate's own tunnelling current, 4 pA at 27 C and 15 pA at 70 C on the fast corner. VGB is VCM less the Vsg of an input-device replica and a leaker replica carrying 5 nA (10 nA in EMG mode), so that the input sources sit near their wells at 70 C; at 27 C and 0 C the chain runs out of room and VGB sits at VSS. The input drains are cascoded on VGB. The passband gain is Cin/Cf, set 3 % above 100 to make up for the loop gain at 20 Hz, which is lowest at 70 C.
+
+Pseudo-resistors set the DC level of every well: the A nodes to VCM, the B nodes to their outputs, so the DC gain is one and the electrode offset is blocked. Each is biased from the node that it connects. A B-side pseudo-resistor is two 0.15u/78u PMOS in series whose common node is their source, and a gate cell holds their gates one replica Vsg below that node, so the pair leaves about 1.8 pS at zero bias at 27 C and its current saturates near 0.1 pA in either direction, whatever the output swing. An A-side pseudo-resistor is one 0.15u/27u PMOS to VCM, about 50 Gohm at 27 C, from a cell on VCM. Each cell is an NMOS follower from its reference node against a ten-unit NMOS diode and a PMOS replica of the pseudo-resistors carrying 0.5 nA from IREF, so that both thresholds cancel round its loop, and the cells' source line and cascodes are on a supply that power-down opens. The lower corner is g/(2 pi Cf) of the B-side pair, about 0.5 Hz at 27 C.
 
 The first stage runs 1 uA per pair into NMOS loads split between a fixed half and a half trimmed by the common-mode feedback. The second stage is an NMOS common-source stage with NMOS and PMOS cascodes, 0.8 uA per side, compensated by 18 pF Miller capacitors with rhigh nulling resistors. The CMFB senses the output common mode through 32 Mohm rhigh resistors divided to 0.385 of it, with 0.4 pF and 1.27 pF sense capacitors at the same ratio, compares it with the same fraction of VCM in a PMOS pair, and drives the trim half of the first-stage loads. The sense inputs are core ports of their own (SNP, SNN), joined to the outputs outside the core, so that the common-mode loop can be opened at the outputs.
 
-Each gate has an NMOS reset (0.15u/4u) to a node VGR. While FS_GATE is high, a small buffer drives VGR to VGR0 (0.22 VDD, near the level that the gates hold); when FS_GATE falls the buffer switches off and VGR floats, so that an open reset has almost no voltage across it.
+Each gate has an NMOS reset (0.15u/4u) to a node VGR. While FS_GATE is high, a small buffer drives VGR to VGR0 (0.16 VDD, near the level that the gates hold at 27 C); when FS_GATE falls the buffer switches off and VGR floats, so that an open reset has almost no voltage across it.
 
-The bias bank mirrors IREF into IB1, IB2 and IB3 with one 0.1 uA unit each in ECG mode and three in EMG mode. Each unit is cascoded so that its drain sits at the level of the reference stack, which holds every bias current within 3 % of 0.1 uA at the three corners. VCM is VDD/2 from a rhigh divider (0.5 Mohm at VCM), and VGB and VGR0 come from another. Both dividers and VPR are switched off in power-down.
+The bias bank mirrors IREF into IB1, IB2 and IB3 with one 0.1 uA unit each in ECG mode and three in EMG mode. Each unit is cascoded so that its drain sits at the level of the reference stack, which holds every bias current within 3 % of 0.1 uA at the three corners. VCM is VDD/2 from a rhigh divider (0.5 Mohm at VCM), and VGR0 comes from another. A fourth unit feeds VPR, the 0.5 nA sink line of the gate cells and of the VGB chain. The dividers and VPR are switched off in power-down.
 
 The sequencer has an always-on part on VDD and a counting part on VDDL (seq_count), a header-switched supply that PD opens. Of the always-on part only the PD-release synchroniser (seq_aon) is synthesised to the kit's standard cells; the clock gate, the bias enable and the clamps of FS_GATE, FS, READY and MODE_BIAS are long-channel transistors in the front end, whose RTL model (seq_clamp) serves the testbench. Every part is simulated on its transistors.
 
@@ -80,7 +82,7 @@ A MODE change while awake lowers READY and raises FS_GATE and FS on one edge, mo
 Power-down and mode changes
 ---------------------------
 
-PD is asynchronous. Raising it at any step opens the logic header, so seq_count loses its supply, and the hand-drawn clamps on VDD take BIAS_EN, FS_GATE and READY low, FS high and both outputs to VSS at once, without the clock. The bias dividers, VPR and the reset buffer are switched off, and the IREF pin stays sunk by its diode so that it neither floats nor draws from VDD. What remains is leakage (the supply current in power-down below). CLK may keep running, because it is gated at its first gate by BIAS_EN. PD must be high while VDD ramps. After PD falls, the PD-release synchroniser takes two clock edges to release seq_count from reset, and the wake-up sequence above follows. A PD pulse shorter than a clock period returns the sequencer to power-down and then through the whole sequence.
+PD is asynchronous. Raising it at any step opens the logic header, so seq_count loses its supply, and the hand-drawn clamps on VDD take BIAS_EN, FS_GATE and READY low, FS high and both outputs to VSS at once, without the clock. The bias dividers, VPR, the gate cells and the reset buffer are switched off, and the IREF pin stays sunk by its diode so that it neither floats nor draws from VDD. What remains is leakage (the supply current in power-down below). CLK may keep running, because it is gated at its first gate by BIAS_EN. PD must be high while VDD ramps. After PD falls, the PD-release synchroniser takes two clock edges to release seq_count from reset, and the wake-up sequence above follows. A PD pulse shorter than a clock period returns the sequencer to power-down and then through the whole sequence.
 
 MODE is synchronised and compared in every awake step. A change lowers READY and raises FS_GATE and FS on one edge, moves MODE_BIAS (the bias bank's only view of MODE) on the next, and reruns the settle steps, so that READY is never high while the bias changes. EMG mode triples IB1, IB2 and IB3, which raises the supply current and the upper corner.
 

@@ -179,3 +179,68 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - Cascoded mirror units whose drains sit at the reference level.
      - bias operating point at three corners (the note on the bias mirror drain level).
      - 99.6, 98.1 and 101.2 nA per unit at tt, slow and fast.
+
+Findings of the review of the whole specification, built
+--------------------------------------------------------
+
+Each finding was shown by a run on the built design. The runs named below are on the present design; "CI run" is the clean-clone CI run that the datasheet names, with the drawn core's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 22 20 26
+
+   * - #
+     - failing case
+     - fix
+     - test or run
+     - result
+   * - G1
+     - The wakeup bench widened one B-side fast-settle switch in both instances, so the locked row judged another circuit.
+     - No bench alters the product. A dead output fails the common-mode test, and the wake-up row on mismatch samples makes the differential test real.
+     - wakeup bench as it stands at the three corners.
+     - CI_G1
+   * - G2
+     - Wake-up on mismatch samples: 1 of 4 at tt and 0 of 4 at fast, because the settled output lay far from what fast-settle stores.
+     - Every pseudo-resistor biased from the node that it connects, leakers in wells that keep every gate junction reverse biased, VGB from a replica chain (the note on the DC levels of the wells and gates, three attempts).
+     - project row ``wakeup_mismatch``, the channel with the sequencer's outputs replayed, 10 samples at each corner, each against its own settled state; ``make wakeup-mismatch`` on the whole circuit, 5 samples at each corner.
+     - CI_G2
+   * - G3
+     - Output offset before trim σ 46 to 55 mV at tt, up to 231 mV at fast, not reported.
+     - As G2.
+     - offset_mv of the 20 cmrr samples at each corner, in the datasheet.
+     - CI_G3
+   * - G4
+     - Lower corner on mismatch samples at fast up to 1.48 Hz (ECG) and 1.87 Hz (EMG); VPR from VCM held the B-side pseudo-resistors by only 2.1 mV at fast.
+     - Gate cells that hold each pseudo-resistor one replica Vsg below its own source; the ac bench prints every junction level and the cells' margin.
+     - project rows ``hp_ecg_mismatch`` and ``hp_emg_mismatch`` on 10 samples at fast; ``make crossings``.
+     - CI_G4
+   * - G5
+     - CMRR at fast 44.8 dB on the worst of 20 samples; output common mode up to 44.7 mV from VDD/2.
+     - The DC design of G2; CMFB loop gain is the next work.
+     - cmrr and outcm rows on 20 samples at every corner.
+     - CI_G5
+   * - G6
+     - EMG mode at 0.8 V: tails out of saturation, CMRR and common mode not taken in EMG.
+     - VGB doubles its chain current in EMG mode; the rest is the next work.
+     - ac bench operating point in EMG mode at slow.
+     - CI_G6
+   * - G7
+     - No deck set abstol; DC figures moved by about 10 mV with the tolerances.
+     - abstol 1e-15 in every deck that reads an operating point; each DC figure shown against reltol, abstol and gmin a decade tighter.
+     - the table in the note on simulator settings (nominal and samples 1 to 3 at tt and fast).
+     - The A, B and gate levels and the cells' margin move by less than 1 mV; the differential output moves by up to 3.4 mV, so the offsets carry that uncertainty, stated where they are given.
+   * - G8
+     - Extracted against schematic gain 0.17 dB apart at fast.
+     - The schematic declared the second stage's sinks and cascodes as one 10u finger where the layout draws two of 5u; the schematic now has two.
+     - ac bench on the extracted core and on the schematic at each corner.
+     - CI_G8
+   * - G9
+     - Differential margin with fast-settle held 48.9 and 50.1 deg in EMG mode; the review table claimed 66 to 83 deg.
+     - Stated as it is; the compensation of the fast-settle state is the next work.
+     - stability bench fs margins at every corner.
+     - CI_G9
+   * - G10
+     - Stale comments in fdda and fbnet and a wrong reltol in the note on simulator settings.
+     - Mended.
+     - read.
+     - The tails' comment no longer claims a high mirror, the B-side switch comment gives its real size, and the note gives the cmrr bench's reltol of 1e-2.

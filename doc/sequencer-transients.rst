@@ -82,3 +82,5 @@ Run by ``make upset`` (``signoff sim signoff/logic/transients.toml upset --corne
      - 0.99989
 
 The start in READY (unused = 0, revision 499eba2) failed at both corners. ngspice stopped at its first time point with "Timestep too small; initial timepoint: trouble with xdut.xch.xcaps.xdap.xdpwdnw", so it gave no figure. The .ic values of that case hold seq_count's slave nodes against the reset that rst_n asserts on every flip-flop of seq_count, and a 20 us trial at slow of the same deck without any .ic line ran past its first time point, so the failure lies in the start that the .ic lines set. Whether a READY state survives the first instants of that reset on transistors is therefore not shown by this run. The deck was not run at tt. A second attempt on a copy of the deck with the solver settings of the note on whole-circuit benches past the run time limit (chgtol 1e-15 with KLU), at slow and fast with `signoff sim signoff/logic/transients.toml upset --at unused=0` (revision 6b9be47), stopped at the first time point in the same way, now at the inner diode of the same well's isolbox.
+
+A third attempt starts seq_count in READY from a state that holds at DC, with the synchroniser released (start = 2 in the deck, which now names its three starts 0, 1 and 2), and raises PD for 2 us from 1 us on, so that the PD pin resets both parts as it would a READY state at power-up. READY must fall during the pulse and return on edge 25 after PD release, low in between. Run by ``signoff sim signoff/logic/transients.toml upset --at start=2`` at slow and fast, on the working copy of revision ff97f72 with the gate cells' power-down pull-up that 7e4bcd5 then committed. At fast it passed (upset_pass = 1): READY fell 1.01 us into the run, stayed below 0.6 mV and rose again on edge 25. At slow the initial operating point failed again (gmin and source stepping failed, then "Timestep too small; initial timepoint" at the inner diode of AP's well), so the start in READY is still not shown at slow. Every start in READY that failed had fast-settle open at the initial point, with the A and B nodes left to their pseudo-resistors; the start in the unused encoding, which holds fast-settle closed, converged at both corners. The item stays listed with these three records.

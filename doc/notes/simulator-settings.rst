@@ -143,7 +143,7 @@ The hand-drawn clock gate stopped the sequencer's transient with a timestep too 
 Operating points of the channel with designed DC levels
 --------------------------------------------------------
 
-Every deck that reads an operating point now sets abstol 1e-15. With the pseudo-resistors biased from the nodes that they connect (the note on the DC levels of the wells and gates), the ac bench's operating point in ECG mode was solved at the deck's settings (reltol 1e-2, abstol 1e-15, gmin 1e-15) and with each of the three a decade tighter, on the nominal part and on fixed-seed samples 1 to 3 at tt and at fast, extracted core. The runs used temporary copies of the deck that stop after the operating point and also print the differential output and GBN, with `signoff sim` at revision 7e4bcd5. A dash marks an operating point that the deck's check refused.
+Every deck that reads an operating point now sets abstol 1e-15, the wakeup and wake_channel decks for the operating point that they solve before or after their transient. The transients themselves keep ngspice's default abstol, because at 1e-15 the channel's 2.66 ms wake-up had not reached two thirds of its record in eight minutes, where it otherwise takes ten seconds; the ecg and supply decks read no operating point. With the pseudo-resistors biased from the nodes that they connect (the note on the DC levels of the wells and gates), the ac bench's operating point in ECG mode was solved at the deck's settings (reltol 1e-2, abstol 1e-15, gmin 1e-15) and with each of the three a decade tighter, on the nominal part and on fixed-seed samples 1 to 3 at tt and at fast, extracted core. The runs used temporary copies of the deck that stop after the operating point and also print the differential output and GBN, with `signoff sim` at revision 7e4bcd5. A dash marks an operating point that the deck's check refused.
 
 .. list-table::
    :header-rows: 1
