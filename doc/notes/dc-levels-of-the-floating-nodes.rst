@@ -43,7 +43,7 @@ Each pseudo-resistor is now biased from the node that it connects, and no juncti
 Attempts
 --------
 
-Three attempts went after different mechanisms, each on its own working copy with the schematic, judged with a deck that solves the operating point with fast-settle held and again with it open, on the same fixed-seed sample (drift is the settled output less the held one), and with the ac, noise, swing and stability benches. Schematic noise before the attempts was 35.3, 25.6 and 85.5 uVrms at tt, slow and fast.
+Three attempts went after different mechanisms, each on its own working copy with the schematic (none of the copies landed except the kept design). Each was judged with a temporary deck that solves the channel's operating point with fast-settle held and again with it open, on the same fixed-seed sample (drift is the settled output less the held one), and with the ac, noise, swing and stability benches, all through `signoff sim --schematic` with signoff's seeds 1 to 10. The wake_channel bench now measures the same drift in a transient. Schematic noise before the attempts was 35.3, 25.6 and 85.5 uVrms at tt, slow and fast.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +76,8 @@ Three attempts went after different mechanisms, each on its own working copy wit
      - 0.61 to 3.02 / 0.43 to 3.75
      - 35.49 / 25.55 / 85.78
      - 3.70 / 5.95 / 6.71
+
+The figures of attempt 1 are those of the design as the attempt left it, with each gate's leakers in a well on that gate. The kept design then moved the leakers' wells to VCM, because power-down pulled the gates 0.2 V below VSS and forward-biased those wells (the note on transients stopped at a well diode), and put the gate cells' source line and cascodes on a supply that power-down opens, which brought the power-down current at fast from 57.7 to 48.1 nA. The leakers' wells on VCM raise the gates by about 50 mV at 27 C, so the input sources sit 63 to 70 mV above their wells there instead of 35 to 38 mV.
 
 Attempts 2 and 3 hold the drift at tt on every sample, but their pseudo-resistors follow the output, so they turn on on one half of a large 20 Hz swing and fail the swing row (4 mV) at tt, which is met today. Attempt 1 keeps the swing and every other met row and brings the drift at tt from up to 130 mV down to within 14 mV, so it is kept. Narrower input devices (attempt 3) cut the junction but raise the noise by 20 % at tt and double it at fast, and no attempt changes the fast corner, where the bound above holds.
 

@@ -24,6 +24,8 @@ Wake-up on a mismatch sample
    * - a 0.5 us step limit instead of 1 us
      - ran to the end of the record
 
+On the kept design the same sample (seed 1 at fast) stopped on the same clock edge in ``make wakeup-mismatch SAMPLES=5 CORNERS="tt slow fast"`` (revision a7f0fd9), this time naming the node VDD, and four of the five samples at slow stopped in the fallback that follows a failed operating point of their reference instance. The page "Wake-up on mismatch samples" lists all five as failed.
+
 Power-down of the awake channel
 -------------------------------
 

@@ -15,7 +15,7 @@ wimqfg is one channel of a power-gated biopotential front end for a wearable ECG
   CLK, PD, MODE ── seq_aon + hand-drawn clamps (VDD), seq_count (VDDL) ── BIAS_EN, MODE_BIAS, FS_GATE, FS, READY
 ```
 
-The core (the amplifier with its common-mode feedback) is drawn by a Magic script and signs off on its own (signoff/core.toml: DRC, LVS and an open-loop gain row). Every bench of the channel simulates the core's extraction; the capacitors, the gain network, the bias bank and the sequencer are simulated from their schematics with estimated wire loads. The input-referred noise is far above the specification's 4 uVrms: the kit's thin-oxide input devices tunnel picoamperes into the quasi-floating gates, and the note on the noise floor of the input computes a floor of 30 to 45 uVrms for this input on this kit. The wake-up row and the output common-mode row are not met either, and the lower corner misses its project row at 0.8 V and 70 C outside the locked corners. Every miss is in signoff/pending with its figure and the note that records its attempts.
+The core (the amplifier with its common-mode feedback) is drawn by a Magic script and signs off on its own (signoff/core.toml: DRC, LVS and an open-loop gain row). Every bench of the channel simulates the core's extraction; the capacitors, the gain network, the bias bank and the sequencer are simulated from their schematics with estimated wire loads. Each pseudo-resistor is biased from the node that it connects, so the DC level of every well is set by design (the note on the DC levels of the wells and gates). The input-referred noise is far above the specification's 4 uVrms: the kit's thin-oxide input devices tunnel picoamperes into the quasi-floating gates, and the note on the noise floor of the input computes a floor of 30 to 45 uVrms for this input on this kit. At 70 C the input devices' junctions outweigh any pseudo-resistor that a sub-hertz corner allows, so on mismatch samples at the fast corner the output offset, the CMRR, the lower corner and the wake-up against the settled state miss their rows; the output common mode misses on mismatch samples at tt. Every miss is in signoff/pending with its figure and the note that records its attempts.
 
 ## Results
 
@@ -77,12 +77,12 @@ Build everything from source and run every test, including `signoff run` on each
 | `make floor` | the noise floor model against the channel's .noise at three corners, on the schematic |
 | `make layout`, `make extract`, `make layout-plot` | the core's GDS, its reduced extraction for the benches, and the layout picture |
 | `make crossings` | the ac and wakeup benches at six crossed corners, written to doc/crossings.rst |
-| `make wakeup-mismatch SAMPLES=5 CORNERS="tt slow" JOBS=5` | the wakeup bench on fixed-seed mismatch samples, written to doc/wakeup-mismatch.rst |
+| `make wakeup-mismatch SAMPLES=5 CORNERS="tt slow fast" JOBS=3` | the whole-circuit wakeup bench on fixed-seed mismatch samples, each against a reference with the same draws, written to doc/wakeup-mismatch.rst with its failures |
 | `make seq-tran` | the sequencer alone on transistors with the front end's always-on gates and header (14 checks) |
 | `make model MODEL_CORNER=tt` | the model bench at one corner: block runs, fitted parameters, the model in Icarus against the transistors' gain |
 | `make logic` | the self-checking logic bench of the sequencer around the model, with its reset test |
 | `make flow`, `make flow-plot` | seq_aon and seq_count through the kit's stock OpenROAD flow at the slow and fast Liberty corners, and the routing pictures |
-| `make mode-edge`, `make upset` | whole-circuit sequencer transients on transistors: a MODE edge 1 us after a clock edge at tt, and seq_count started by .ic in READY and in an unused state at slow and fast, written to doc/sequencer-transients.rst |
+| `make mode-edge`, `make upset` | whole-circuit sequencer transients on transistors: a MODE edge 1 us after a clock edge at tt, and seq_count started in READY (by .ic against the reset, or from a state that holds before a PD pulse) and in an unused state at slow and fast, recorded in doc/sequencer-transients.rst |
 | `make plots` | the datasheet's curves from the last `make test` or `make signoff` run |
 | `make model-noise` | a long noise record on the model at three corners against .noise, written to doc/model-records.rst |
 | `make model-ecg` | a 10 s ECG trace with wake-up on the model, its gain and baseline recovery, with a plot |
