@@ -101,7 +101,7 @@ Cases found later by reading the plan
    * - C2
      - The wake-up run has no differential error to settle, so its 10 mV test cannot fail.
      - Both the waking and the reference instance get a 2.5 mV input-pair offset and unequal P and N resets, set in the wakeup bench.
-     - The bench now makes its asymmetry with a B-side fast-settle switch ten times wider on the P side, outside the drawn core, and the settled output lies far from zero (−215 mV at tt). The output ends 211, 79.9 and 278 mV from the reference at tt, slow and fast in the CI run of 6b9be47; open and listed (F3). The bias-settle count is 16, set from the slow-corner run, where the output common mode settles 0.5 ms after PD release.
+     - The bench made its asymmetry with a B-side fast-settle switch ten times wider on the P side until the review of the built design (G1) found that it judged another circuit. The wakeup bench now judges the product as it is, at every corner, and the wake-up row on mismatch samples (G2) gives the differential test a real settled state to reach. The bias-settle count is 16, set from the slow-corner run, where the output common mode settles 0.5 ms after PD release.
    * - C3
      - The CMFB loop closes inside the drawn core, so a probe at the core's outputs cannot open it.
      - The core has CMFB sense inputs of its own (SNP, SNN), joined to the outputs outside the core; the stability probe sits in that connection with the load and Miller caps on the amplifier side.
@@ -156,7 +156,7 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - Fixed; the lower corners are now met at every corner (0.90 and 0.84 Hz at fast).
    * - F6
      - The wake-up test passed a dead output, idd_ecg passed a channel that never woke, READY was taken from t = 0.
-     - A deliberate asymmetry that gives a settled output far from zero; the supply bench measures only an awake or asleep channel; READY taken after PD release.
+     - A settled output far from zero, first from a deliberate asymmetry in the bench and, since G1, from mismatch samples in the wake_channel bench; the supply bench measures only an awake or asleep channel; READY taken after PD release.
      - the supply bench with PD never released and with IREF not driven (no figure); ecg.tcl cases with a READY glitch before PD release.
      - Fixed.
    * - F7

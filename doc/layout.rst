@@ -30,7 +30,7 @@ The CMFB sense and reference resistors fill the lower part of the core. Each is 
      - one well for each device, in a substrate guard ring
    * - 4 to 7
      - leakers LAP1 LAP2, LAN1 LAN2, LBP1 LBP2, LBN1 LBN2
-     - well on VGB in each row
+     - well on VCM in each row
    * - 8
      - MB1 MBN1 MT1 MT2, reset buffer tail RBT, MCB MCT, CMFB pair MC1 MC2
      - well on VDD, well on SC
@@ -40,7 +40,7 @@ The CMFB sense and reference resistors fill the lower part of the core. Each is 
 
 Each input device is split into two halves, and each half has a well of its own that is its input node (AP, AN, BP or BN), with its tap under the device. Each pair is placed on a common centroid (AP AN AN AP, BP BN BN BP). The dummies at both ends of the row are in wells on VDD with every terminal on VDD, so that LVS drops them. The drawn input wells are 3.9 um x 6.78 um each (26.4 um², perimeter 21.4 um), two on each input node. The drain cascodes MCP and MCN stand outside the dummies at the two ends of the row, symmetric about its middle, each in a well on its own source (DP or DN), so that every input device has an input device or a dummy on both sides.
 
-The leakers are 100 um long, so they are placed two to a row, and each gate has a row of its own above the input row. A row of two, with its well, reaches 1.9 um beyond the left edge of the resistors.
+The leakers are 57 um long, placed two to a row, and each gate has a row of its own above the input row, with its well on VCM.
 
 Every source, drain and gate is taken on a Metal2 strap to its net's Metal3 track, drains and sources in a channel under the row and gates in a channel above it. The rows end at the right edge of the resistors, where the tracks meet Metal4 trunks, one for each net, and every port of the core is labelled on its trunk. The high-impedance nets (AP, AN, BP, BN, the four gates, VGB, the gate-reset level VGR and the CMFB reference) run between VSS shields, both as tracks and as trunks, so that they couple to ground and not to each other or to the outputs. The gate resets and RT2 sit at the right end of row 2, so that VGR is one shielded track of 53 um, most of it among the trunks, and a trunk of 0.8 um.
 
@@ -99,7 +99,7 @@ The coupling capacitances below are summed from the extracted netlist of the run
      - 23.5 to 31.2
      - own gate 2.34, S1 or S2 and DP or DN up to 1.05
 
-The coupling to VGB is drawn in the 100 um leakers, alongside their own gate capacitance to their wells on VGB, and it is the same on all four gates within 0.7 fF. DP and DN reach the gates only inside the input devices, 0.56 fF on each gate.
+The coupling to VGB is drawn in the leakers (100 um long when it was measured, in wells on VGB), and it was the same on all four gates within 0.7 fF. DP and DN reach the gates only inside the input devices, 0.56 fF on each gate.
 
 Rule script
 -----------
