@@ -50,7 +50,7 @@ Each gate has an NMOS reset (0.15u/4u) to a node VGR. While FS_GATE is high, a s
 
 The bias bank mirrors IREF into IB1, IB2 and IB3 with one 0.1 uA unit each in ECG mode and three in EMG mode. Each unit is cascoded so that its drain sits at the level of the reference stack, which holds every bias current within 3 % of 0.1 uA at the three corners. VCM is VDD/2 from a rhigh divider (0.5 Mohm at VCM), and VGR0 comes from another. A fourth unit feeds VPR, the 0.5 nA sink line of the gate cells and of the VGB chain. The dividers and VPR are switched off in power-down.
 
-The sequencer has an always-on part on VDD and a counting part on VDDL (seq_count), a header-switched supply that PD opens. Of the always-on part only the PD-release synchroniser (seq_aon) is synthesised to the kit's standard cells; the clock gate, the bias enable and the clamps of FS_GATE, FS, READY and MODE_BIAS are long-channel transistors in the front end, whose RTL model (seq_clamp) serves the testbench. Every part is simulated on its transistors.
+The sequencer has an always-on part on VDD and a counting part on VDDL (seq_count), a header-switched supply that PD opens. Of the always-on part only the PD-release synchroniser (seq_aon) is synthesised to the kit's standard cells; the clock gate, the bias enable and the clamps of FS_GATE, FS, READY and MODE_BIAS are long-channel transistors in the front end, whose RTL model (seq_clamp) serves the testbench. Every part is simulated on its transistors. The RTL modules must be elaborated with N_BIAS 16, N_GATE 2 and N_FS 4, as the build and the model are. Their parameter defaults are not the product's. seq defaults N_BIAS to 4 and seq_count to 8, 12 and 8 bias-settle edges short of 16, so READY would rise before the output common mode has settled at the slow corner.
 
 .. list-table:: Wake-up sequence (counts of CLK edges)
    :header-rows: 1
@@ -89,7 +89,7 @@ MODE is synchronised and compared in every awake step. A change lowers READY and
 Results
 -------
 
-The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of d582904 on 2026-12-25, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The source column says what was simulated: "extracted" is the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes) with the other blocks as schematics with estimated wire loads, "model" is the real-number model fitted at that corner, "RTL" is the sequencer's RTL in Icarus and "flow" is the stock OpenROAD flow at the kit's Liberty corners. The CMRR and the output common mode are the worst of 20 fixed-seed mismatch samples at tt. The margins with fast-settle held are printed by the stability bench beside the locked ones.
+The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of @@REV on 2026-12-26, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The source column says what was simulated: "extracted" is the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes) with the other blocks as schematics with estimated wire loads, "model" is the real-number model fitted at that corner, "RTL" is the sequencer's RTL in Icarus and "flow" is the stock OpenROAD flow at the kit's Liberty corners. Mismatch figures are over fixed-seed samples, each part judged against itself. The margins with fast-settle held are printed by the stability bench beside the locked ones.
 
 .. list-table::
    :header-rows: 1
@@ -102,105 +102,123 @@ The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI r
      - source
    * - gain at 20 Hz, ECG / EMG (dB)
      - 39.5 to 40.5
-     - 40.10 / 40.18
-     - 40.10 / 40.09
-     - 39.74 / 40.07
+     - 40.12 / 40.20
+     - 40.14 / 40.23
+     - 39.78 / 40.10
      - extracted
    * - upper -3 dB corner, ECG / EMG (Hz)
      - 150 / 1000
-     - 1124 / 2469
-     - 1087 / 2312
-     - 1100 / 2493
+     - 1140 / 2524
+     - 1093 / 2370
+     - 1135 / 2589
      - extracted
    * - lower -3 dB corner, ECG / EMG (Hz)
      - 1 (project row)
-     - 0.077 / 0.139
-     - 0.059 / 0.106
-     - 0.903 / 0.841
+     - 0.529 / 0.407
+     - 0.420 / 0.362
+     - 0.846 / 0.906
      - extracted
+   * - lower corner on 10 samples, ECG / EMG (Hz)
+     - 1 (project rows)
+     -
+     -
+     - 0.80 to 1.76 / 0.85 to 1.83
+     - extracted, mismatch
    * - input noise, 0.5 to 150 Hz (uVrms)
      - 4
-     - 33.2
-     - 25.2
-     - 81.2
+     - 33.0
+     - 25.0
+     - 63.5
      - extracted, .noise
    * - CMRR at 50 Hz, worst of 20 samples (dB)
      - 66
-     - 71.0
-     -
-     -
+     - 66.5
+     - @@CMRR_SLOW
+     - @@CMRR_FAST
+     - extracted, mismatch
+   * - output offset before trim, σ and worst of 20 samples (mV)
+     - reported
+     - 16.4, −37.2
+     - @@OFS_SLOW
+     - @@OFS_FAST
      - extracted, mismatch
    * - output common mode from VDD/2, worst of 20 samples (mV)
      - 20 (project row)
-     - 35.3
+     - 35.1
      -
      -
      - extracted, mismatch
    * - wake-up (ms)
      - 2
-     - not settled
-     - not settled
-     - not settled
+     - 0.740
+     - 0.740
+     - 0.740
      - extracted, whole circuit
+   * - wake-up on 10 samples, each against its own settled state (ms)
+     - 2 (project row)
+     - 0.740 on 7 of 10
+     - @@WAKE_SLOW
+     - @@WAKE_FAST
+     - extracted, channel with the sequencer replayed
    * - supply current awake, ECG (uA)
      - 8 (tt)
-     - 4.84
+     - 4.96
      -
-     - 5.49 (printed)
+     - 5.61 (printed)
      - extracted, whole circuit
    * - supply current in power-down (nA)
      - 50 (fast)
-     - 6.2 (printed)
+     - 10.3 (printed)
      -
-     - 45.5
+     - 48.1
      - extracted, whole circuit
    * - phase margin, ECG / EMG (deg)
      - 55
-     - 90.9 / 90.9
-     - 90.9 / 91.1
-     - 93.2 / 91.1
+     - 90.9 / 91.0
+     - 90.9 / 91.2
+     - 93.0 / 91.0
      - extracted
    * - CMFB phase margin, ECG / EMG (deg)
      - 55
-     - 73.4 / 83.2
-     - 78.1 / 90.2
-     - 69.0 / 75.2
+     - 75.2 / 86.5
+     - 80.2 / 93.7
+     - 70.2 / 78.0
      - extracted
    * - margins with fast-settle held, differential ECG / EMG (deg)
      - printed
-     - 55.3 / 48.9
-     - no point / 70.2
-     - 58.6 / 50.1
+     - 59.0 / 51.2
+     - 57.9 / 69.0
+     - 63.9 / 51.6
      - extracted
    * - margins with fast-settle held, CMFB ECG / EMG (deg)
      - printed
-     - 83.5 / 88.2
-     - no point / 91.1
-     - 64.9 / 85.1
+     - 83.4 / 88.8
+     - 80.4 / 93.8
+     - 64.1 / 85.3
      - extracted
    * - largest 20 Hz input with less than 1 dB compression (mV peak)
      - 4 (project row)
-     - 7.13
-     - 6.44
-     - 6.06
+     - 9.87
+     - 8.88
+     - 8.46
      - extracted
    * - whole-circuit transient gain (dB)
      - 39.5 to 40.5
-     - 40.11
-     - 40.11
-     - 39.70
+     - 40.12
+     - 40.13
+     - 39.76
      - extracted, whole circuit
    * - core open-loop gain, core alone (dB)
      - 45 (signoff/core.toml)
-     - 59.8
-     - 60.7
-     - 50.0
+     - 59.6
+     - 60.5
+     - 49.8
      - extracted
    * - model against transistors, ECG gain at 20 Hz (dB)
      - 0.3
-     - 0.0036
-     - 0.0035
-     - 0.0028
+     - 0.0047
+     - 0.0049
+     - 0.0025
      - model and extracted
    * - logic bench failures / checks / unknown outputs after reset
      - 0 / at least 1 / 0
@@ -221,20 +239,20 @@ The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI r
      - 27465.188 / 0.094
      - flow, Liberty 1.08 V 125 C / 1.32 V -40 C
 
-"Not settled" means the differential output was still 211, 79.9 and 278 mV from the reference instance at the end of the record at tt, slow and fast. The differential margin in EMG mode falls to about 50 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
+On the nominal part READY rises 0.740 ms after PD release at every corner, and the output has settled before it (@@WAKE_SETTLE). On mismatch samples, each judged against its own settled state, the wake-up misses at fast, where no sample settles, and on @@WAKE_TT_MISS of the 10 samples at tt (the project row wakeup_mismatch in signoff/pending). The offsets come from each sample's operating point, whose differential output moves by up to 3.4 mV with the simulator's tolerances (the note on simulator settings), so they are good to about 3 mV. The differential margin in EMG mode falls to about 51 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
 
-The power-down current at fast, 45.5 nA, splits into 19.6 nA in the PD-release synchroniser (standard cells on VDD), 1.6 nA in the hand-drawn always-on gates, 0.6 nA through the logic header and 23.6 nA in the channel, of which 20.2 nA in the drawn core (the supply bench prints every path).
+The power-down current at fast, 48.1 nA, splits into 19.6 nA in the PD-release synchroniser (standard cells on VDD), 1.6 nA in the hand-drawn always-on gates, 0.6 nA through the logic header and 26.3 nA in the channel, of which 22.9 nA outside the bias bank's listed branches (the supply bench prints every path).
 
-The operating point of the high-impedance nodes at the three corners is printed by the floor bench (``make floor``, on the schematic): each gate carries 4.3 pA of tunnelling current at tt and 14.6 pA at fast, which its leakers take to VGB, and an open reset carries 1.3 fA at tt and 0.51 pA at fast.
+The ac bench prints the bias of every junction on the A, B and gate nodes and the margin of the pseudo-resistors' gate cells. In ECG mode the input sources sit 69 and 63 mV above their wells at tt, 189 and 181 mV at slow and 42 and 50 mV at fast (pair 1 and pair 2); the drains sit 90 to 138 mV below their wells at tt and fast and 24 to 33 mV below at slow. A and B sit within 11 mV of VCM and of their outputs at tt and slow and 53 mV below at fast, every gate is 188 to 276 mV below its leakers' VCM well, and the gate cells' replicas hold 229, 318 and 116 mV at tt, slow and fast (4kT/q is 103, 94 and 118 mV). The sources' forward bias at tt and slow and the 2 mV shortfall of the replica margin at fast are the open aims of the note on the DC levels of the wells and gates.
 
 Beyond the locked corners
 -------------------------
 
-The wakeup bench was run on five fixed-seed mismatch samples at tt and at slow (``make wakeup-mismatch``, page "Wake-up on mismatch samples", on the core's schematic, run at revision e6df376 with the solver settings from before the note on whole-circuit benches past the run time limit). None of the ten samples met the row. READY came at the counted edge every time, and the differential output was still 198 to 217 mV (tt) and 40 to 113 mV (slow) from its own reference at the end of the record, as on the nominal run.
+The whole-circuit wakeup bench was run on five fixed-seed mismatch samples at each corner, each against its own settled state (``make wakeup-mismatch``, page "Wake-up on mismatch samples", on the core's schematic, in the run that the page names a7f0fd9-dirty). Two of the five met the row at tt (0.740 ms), and the other three missed by the output common mode (23 to 31 mV from VDD/2). At slow the settled state's operating point did not converge on four samples, whose runs stopped, and the fifth missed by 122 mV. At fast none settled, the differential output ending 104 to 181 mV from the settled state, and sample 1 stopped with a timestep too small at a clock edge (the note on transients stopped at a well diode).
 
-The ac and wakeup benches were run once at six crossed corners (``make crossings``, page "Corner crossings"): the gains and the upper corners met their rows at all six. The lower corner missed the project's 1 Hz at 0.8 V and 70 C, 2.05 Hz in EMG mode at ss and 1.82 and 2.86 Hz in ECG and EMG mode at ff, and is listed in signoff/pending. The wake-up output did not settle at any crossing, ending 40 to 280 mV from its reference, as at the locked corners.
+The ac and wakeup benches were run once at six crossed corners (``make crossings``, page "Corner crossings", revision ff97f72): the gains, the upper corners and the wake-up (0.740 ms) met their rows at all six. The lower corner missed the project's 1 Hz at 0.8 V and 70 C, 1.22 Hz in EMG mode at ss and 1.83 and 2.28 Hz in ECG and EMG mode at ff, and is listed in signoff/pending.
 
-The sequencer's transient on transistors with a MODE edge 1 us after a clock edge (tt) and with seq_count started in the unused encoding 1111 (slow and fast) passed; the start in READY by .ic did not run (page "Sequencer transients on transistors").
+The sequencer's transient on transistors with a MODE edge 1 us after a clock edge (tt) and with seq_count started in the unused encoding 1111 (slow and fast) passed. Started in READY from a state that holds at DC and reset by a PD pulse, it passed at fast; at slow every start in READY stopped at its initial operating point (page "Sequencer transients on transistors").
 
 Curves
 ------
@@ -254,18 +272,18 @@ The curves are drawn by tcl/plot/plot.tcl (``make plots``) from the ac, noise an
 Area
 ----
 
-The drawn core measures 246.0 um x 299.2 um (73,610 um², 0.074 mm², from ``signoff run signoff/core.toml`` in the CI run), most of it the CMFB's rhigh chains. The capacitors stay on their kit models: Cin 2 x 61.8 pF, C2 2 x 61.2 pF, Cq 4 x 80 pF, Cc 2 x 18 pF and the small ones make about 605 pF, 0.40 mm² of cap_cmim at 1.5 fF/um². The bias bank, the gain network's pseudo-resistors and switches and the sequencer add about 0.02 mm². The channel is therefore about 0.5 mm² before routing, dominated by Cq, Cin and C2. The note on the noise floor of the input states the area budget behind the size of Cq.
+The drawn core measures 74,791 um² (0.075 mm², from ``signoff run signoff/core.toml`` in the CI run), most of it the CMFB's rhigh chains. The capacitors stay on their kit models: Cin 2 x 61.8 pF, C2 2 x 61.2 pF, Cq 4 x 80 pF, Cc 2 x 18 pF and the small ones make about 605 pF, 0.40 mm² of cap_cmim at 1.5 fF/um². The bias bank, the gain network's pseudo-resistors and switches and the sequencer add about 0.02 mm². The channel is therefore about 0.5 mm² before routing, dominated by Cq, Cin and C2. The note on the noise floor of the input states the area budget behind the size of Cq.
 
 Real-number model
 -----------------
 
-afe_model (model/afe_model.sv, with model/chan_model.sv) has the front end's pins, with real inputs and outputs in volts, and contains the sequencer's own RTL, so READY and the clamps follow the same counts as the transistors. Its parameters (the gain network's capacitances and parasitics, the amplifier's open-loop gains and pole in each mode, the pseudo-resistor conductances, the output common mode and its time constant, and the 1/f^2, 1/f and white parts of the input-referred noise) default to the values fitted at tt, and the model bench (``make model MODEL_CORNER=slow``) writes them for any corner as model_params.svh. The model reproduces the transistors' ECG gain at 20 Hz within the model_gain row. Computed from the parameters that the model bench fitted at tt (``signoff sim signoff/wimqfg.toml model --corner tt``), its upper corners come to 1134 Hz (ECG) and about 2530 Hz (EMG) against the ac bench's 1124 and 2469 Hz, and its B-side lower corner to about 0.17 Hz against the ac bench's 0.077 Hz. No row compares the corners, so the model's lower corners must not be used to judge the high-pass response. Its noise is a seeded source shaped to the .noise fit, so any noise record of the model is an estimate from .noise, not a transient noise simulation. Long records on the model (noise, a 10 s ECG trace, gain compression) are on the page "Long records on the model". The model compiles in Icarus Verilog 13 with ``iverilog -g2012``, with its files ahead of the RTL so that their timescale applies to every module.
+afe_model (model/afe_model.sv, with model/chan_model.sv) has the front end's pins, with real inputs and outputs in volts, and contains the sequencer's own RTL, so READY and the clamps follow the same counts as the transistors. Its parameters (the gain network's capacitances and parasitics, the amplifier's open-loop gains and pole in each mode, the pseudo-resistor conductances, the output common mode and its time constant, and the 1/f^2, 1/f and white parts of the input-referred noise) default to the values that the model bench fitted at tt at revision 0dafc84, before the pseudo-resistors were biased from the nodes that they connect, so they do not describe the present circuit (GB_ECG defaults to 0.628 pS, where the model bench fits @@GB_ECG pS at tt in the CI run above). For the present circuit the model bench (``make model MODEL_CORNER=tt``, or slow or fast) writes the fitted parameters of a corner as model_params.svh, one parameter assignment a line for afe_model's parameter list (as benches/model/awake_model.sv includes it), and with them the model reproduces the transistors' ECG gain at 20 Hz within the model_gain row. Computed from the parameters fitted at tt in the CI run above (GB_ECG @@GB_ECG pS, CF @@CF pF), the model's B-side lower corner in ECG mode comes to @@HP_MODEL Hz, against the ac bench's @@HP_AC Hz in the same run. No row compares the corners, so the model's lower corners must not be used to judge the high-pass response. Its noise is a seeded source shaped to the .noise fit, so any noise record of the model is an estimate from .noise, not a transient noise simulation. Long records on the model (noise, a 10 s ECG trace, gain compression) are on the page "Long records on the model". The model compiles in Icarus Verilog 13 with ``iverilog -g2012``, with its files ahead of the RTL so that their timescale applies to every module.
 
 Known limits
 ------------
 
 The input-referred noise is set by the quasi-floating gates. The kit's 2 nm gate oxide tunnels 4 pA (27 C) to 15 pA (70 C, fast) into each gate, and its shot noise, the leakers' noise and the input devices' flicker below the gate's corner give a floor of about 30 uVrms at tt and 45 uVrms at fast for any input-device area and Cq within the area budget (the note on the noise floor of the input). The specification's 4 uVrms is out of reach with this input on this kit.
 
-Fast-settle cannot store the DC state that leakage sets. The B-side pseudo-resistors are held off so that the lower corner stays below 1 Hz at 70 C, and they carry each B node's junction and tunnelling current with a drop that differs between P and N. With the wakeup bench's deliberate asymmetry the settled output lies 80 to 278 mV from what fast-settle stores, and it gets there over the seconds of the B-side corner (the note on wake-up against an offset that leakage sets). On a real part the same mechanism sets the output offset before trim.
+Fast-settle stores the DC state that the channel keeps only where the pseudo-resistors outweigh the junctions on the wells. The pair-2 devices' gate-edge junctions load each B well with about 1 pS at 27 C but 32 to 64 pS at 70 C on the fast corner, while the pseudo-resistor may have at most about 3.5 pS if the lower corner is to stay below 1 Hz. At tt the settled output of a mismatch sample lies within a few millivolts of what fast-settle leaves, and the output offset before trim has σ 16 mV; at fast it lies up to 300 mV away and gets there over seconds, and the lower corner of some samples rises above 1 Hz (the note on the DC levels of the wells and gates).
 
 The output common mode lies up to 35 mV from VDD/2 on mismatch samples, beyond the 20 mV of the wake-up definition (the note on the output common mode on mismatch samples).

@@ -57,7 +57,7 @@ Findings of the plan review
      - risks wakeup
      - Compensation sized for the fast-settle state as well.
      - stability bench, margins with FS held (``fs_*``), differential and common mode, both modes.
-     - Printed beside the locked margins. The held differential loop keeps 66 to 83 degrees at the three corners; the held CMFB loop keeps 54.2 degrees at fast in ECG mode, the lowest of all, and 55 to 84 elsewhere.
+     - Printed beside the locked margins. In the CI run the held differential loop keeps 59.0 / 51.2 deg (ECG / EMG) at tt, 57.9 / 69.0 at slow and 63.9 / 51.6 at fast, and the held CMFB loop 64.1 deg or more (G9).
    * - R8
      - MODE went to the bias bank directly, moving the offset while READY stayed high.
      - risks the logic and function rows
@@ -97,7 +97,7 @@ Cases found later by reading the plan
    * - C1
      - The plan accepts a 3 Hz high-pass pole where sub-hertz is wanted, and no row sees it.
      - The ac bench measures the lower -3 dB corner in both modes, gated by the project's rows ``hp_ecg`` and ``hp_emg`` (at most 1 Hz).
-     - Met: 0.079, 0.059 and 0.903 Hz in ECG mode and 0.136, 0.110 and 0.842 Hz in EMG mode at tt, slow and fast, measured 3 dB below the in-band maximum (F5), with the B-side pseudo-resistors held off from VPR.
+     - Met on the nominal part: @@C1_ECG Hz in ECG mode and @@C1_EMG Hz in EMG mode at tt, slow and fast in the CI run, measured 3 dB below the in-band maximum (F5). Missed on mismatch samples at fast (G4).
    * - C2
      - The wake-up run has no differential error to settle, so its 10 mV test cannot fail.
      - Both the waking and the reference instance get a 2.5 mV input-pair offset and unequal P and N resets, set in the wakeup bench.
@@ -133,7 +133,7 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - Input noise 57, 103 and 182 uVrms at slow, tt and fast: the gates' tunnelling current on 10 pF and the bulk-driven regime below the gate corner, against a floor that flicker and gate current set together.
      - The floor computed from the project's device figures against area and Cq, three design attempts, the best design kept; the limit stays.
      - ``make device``; ``make floor`` (model within 30 % of .noise at every corner); the noise bench at three corners per attempt (the note on the noise floor of the input).
-     - The floor is 29.9 uVrms at tt and 44.9 at fast inside the area budget. The kept design gives 33.2, 25.2 and 81.2 uVrms at tt, slow and fast in the CI run. Not met; listed.
+     - The floor is 29.9 uVrms at tt and 44.9 at fast inside the area budget. The kept design gives @@NOISE_TT, @@NOISE_SLOW and @@NOISE_FAST uVrms at tt, slow and fast in the CI run. Not met; listed.
    * - F2
      - The open gate reset carried 9.3 of a gate's 13.9 pA at fast.
      - Resets to a node VGR that floats once they open, driven by a buffer only while FSG is high.
@@ -143,7 +143,7 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - The gates were reset to VGB and settled 96 to 152 mV above it over a second, while READY had risen.
      - Reset level VGR0 near the held level; release orders compared.
      - floor bench (held level against VGR0); a temporary deck releasing FS and FS_GATE in either order against an instance at its operating point; ``make wakeup-mismatch``.
-     - Held level against VGR0 +24, +80 and −44 mV at tt, slow and fast. The wake-up error is set by another mechanism: the held-off B-side pseudo-resistors carry each B node's leakage with drops that differ by 130 to 280 mV between P and N for a 10 mV input offset (the note on wake-up against an offset that leakage sets). Not met; listed.
+     - Held level against VGR0 +24, +80 and −44 mV at tt, slow and fast. On the design of that time the wake-up error was set by another mechanism: the held-off B-side pseudo-resistors carried each B node's leakage with drops that differed by 130 to 280 mV between P and N for a 10 mV input offset (the note on wake-up against an offset that leakage sets). The present design's wake-up on mismatch samples is G2.
    * - F4
      - Transient decks at the default gmin of 1e-12 moved the slow reference by 37 mV.
      - gmin 1e-14 in every transient deck, 1e-15 in every AC deck, starting guesses for the femtoampere nodes.
@@ -153,7 +153,7 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - ac corners taken from the 20 Hz point.
      - Corners 3 dB below the in-band maximum, measured in the deck, no corner when the maximum sits at a sweep end.
      - deck tests with the maximum away from 20 Hz and at each sweep end.
-     - Fixed; the lower corners are now met at every corner (0.90 and 0.84 Hz at fast).
+     - Fixed. On the nominal part the lower corners meet their rows at every corner (@@HP_FAST_ECG and @@HP_FAST_EMG Hz at fast in the CI run); on mismatch samples at fast they miss (G4).
    * - F6
      - The wake-up test passed a dead output, idd_ecg passed a channel that never woke, READY was taken from t = 0.
      - A settled output far from zero, first from a deliberate asymmetry in the bench and, since G1, from mismatch samples in the wake_channel bench; the supply bench measures only an awake or asleep channel; READY taken after PD release.
@@ -163,17 +163,17 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - Gate resets closed in power-down; idd_pd 78.8 nA at fast with 14 nA unexplained.
      - Resets open in power-down; always-on part cut to the synchroniser, clamps drawn by hand; every path printed.
      - supply bench at fast, one figure per path.
-     - 45.5 nA at fast in the CI run (synchroniser 19.6, hand-drawn gates 1.6, header 0.6, channel 23.6 nA, of which 20.2 nA in the drawn core); met. The reset buffer's output device passed 10 nA of it until it was switched off with the buffer (the note on reset buffer leakage in power-down).
+     - @@IDDPD_G at fast in the CI run; met. The reset buffer's output device passed 10 nA of it until it was switched off with the buffer (the note on reset buffer leakage in power-down).
    * - F8
      - Output common mode up to 26 mV from VDD/2 on mismatch samples.
      - Four CMFB loads tried (the note on the output common mode on mismatch samples).
      - project row ``outcm`` on the 20-sample CMRR run at tt.
-     - 35.3 mV on the worst sample in the CI run. Not met; listed.
+     - @@OUTCM mV on the worst sample in the CI run. Not met; listed.
    * - F9
      - Gain at 20 Hz compressed 1.5 dB at 4 mV at slow.
      - B-side pseudo-resistors held off from VPR, so that their resistance no longer follows the signal across them.
      - project row ``swing`` at every corner.
-     - 7.13, 6.44 and 6.06 mV at tt, slow and fast in the CI run; met.
+     - @@SWING_TT, @@SWING_SLOW and @@SWING_FAST mV at tt, slow and fast in the CI run; met.
    * - F10
      - The IREF mirror outputs sat far above its diode, every bias current 27 % high at tt.
      - Cascoded mirror units whose drains sit at the reference level.
@@ -198,32 +198,32 @@ Each finding was shown by a run on the built design. The runs named below are on
      - The wakeup bench widened one B-side fast-settle switch in both instances, so the locked row judged another circuit.
      - No bench alters the product. A dead output fails the common-mode test, and the wake-up row on mismatch samples makes the differential test real.
      - wakeup bench as it stands at the three corners.
-     - CI_G1
+     - The nominal product wakes in 0.740 ms at tt, slow and fast, READY-limited, and also at the six crossed corners on the schematics (page "Corner crossings", revision ff97f72). Met.
    * - G2
      - Wake-up on mismatch samples: 1 of 4 at tt and 0 of 4 at fast, because the settled output lay far from what fast-settle stores.
      - Every pseudo-resistor biased from the node that it connects, leakers in wells that keep every gate junction reverse biased, VGB from a replica chain (the note on the DC levels of the wells and gates, three attempts).
      - project row ``wakeup_mismatch``, the channel with the sequencer's outputs replayed, 10 samples at each corner, each against its own settled state; ``make wakeup-mismatch`` on the whole circuit, 5 samples at each corner.
-     - CI_G2
+     - The channel wakes within 2 ms on 7 of 10 samples at tt (0.740 ms); sample 5 misses by 11.9 mV of drift and samples 8 and 9 by the output common mode. @@WAKE_G2 The whole circuit met on 2 of 5 samples at tt (page "Wake-up on mismatch samples"). Not met; listed with three attempts.
    * - G3
      - Output offset before trim σ 46 to 55 mV at tt, up to 231 mV at fast, not reported.
      - As G2.
      - offset_mv of the 20 cmrr samples at each corner, in the datasheet.
-     - CI_G3
+     - σ 16.4 mV and worst −37.2 mV at tt, against 46 to 55 mV and ±97 mV before; @@OFS_G3. Reported in the datasheet, good to about 3 mV (G7).
    * - G4
      - Lower corner on mismatch samples at fast up to 1.48 Hz (ECG) and 1.87 Hz (EMG); VPR from VCM held the B-side pseudo-resistors by only 2.1 mV at fast.
      - Gate cells that hold each pseudo-resistor one replica Vsg below its own source; the ac bench prints every junction level and the cells' margin.
      - project rows ``hp_ecg_mismatch`` and ``hp_emg_mismatch`` on 10 samples at fast; ``make crossings``.
-     - CI_G4
+     - 0.80 to 1.76 Hz (ECG, 4 of 10 above 1 Hz) and 0.85 to 1.83 Hz (EMG, 6 of 10) on the samples at fast, 0.85 and 0.91 Hz on the nominal part; 1.83 and 2.28 Hz at ff, 0.8 V, 70 C. The gate cells hold 229, 318 and 116 mV of replica margin at tt, slow and fast, 2 mV short of 4kT/q at fast. Not met; listed with three attempts.
    * - G5
      - CMRR at fast 44.8 dB on the worst of 20 samples; output common mode up to 44.7 mV from VDD/2.
      - The DC design of G2; CMFB loop gain is the next work.
      - cmrr and outcm rows on 20 samples at every corner.
-     - CI_G5
+     - Worst CMRR of 20 samples 66.5 dB at tt; @@CMRR_G5; output common mode 35.1 mV from VDD/2 at tt. Not met at slow and fast; listed.
    * - G6
      - EMG mode at 0.8 V: tails out of saturation, CMRR and common mode not taken in EMG.
      - VGB doubles its chain current in EMG mode; the rest is the next work.
      - ac bench operating point in EMG mode at slow.
-     - CI_G6
+     - The ac bench prints the EMG operating point: the input sources sit 221 to 241 mV above their wells at slow in EMG mode. CMRR, common mode and wake-up in EMG mode are not taken yet.
    * - G7
      - No deck set abstol; DC figures moved by about 10 mV with the tolerances.
      - abstol 1e-15 in every deck that reads an operating point; each DC figure shown against reltol, abstol and gmin a decade tighter.
@@ -233,14 +233,19 @@ Each finding was shown by a run on the built design. The runs named below are on
      - Extracted against schematic gain 0.17 dB apart at fast.
      - The schematic declared the second stage's sinks and cascodes as one 10u finger where the layout draws two of 5u; the schematic now has two.
      - ac bench on the extracted core and on the schematic at each corner.
-     - CI_G8
+     - ECG gain at 20 Hz, extracted against schematic: 40.118 against 40.119 dB at tt, 40.142 against 40.144 at slow and 39.778 against 39.778 at fast (ac bench on both netlists, the design of the CI run). Met.
    * - G9
      - Differential margin with fast-settle held 48.9 and 50.1 deg in EMG mode; the review table claimed 66 to 83 deg.
      - Stated as it is; the compensation of the fast-settle state is the next work.
      - stability bench fs margins at every corner.
-     - CI_G9
+     - Held differential margins 59.0 / 51.2 deg (ECG / EMG) at tt, 57.9 / 69.0 at slow and 63.9 / 51.6 at fast, CMFB 64.1 deg or more. Printed and stated as they are; the EMG margin in the fast-settle state is the next work.
    * - G10
      - Stale comments in fdda and fbnet and a wrong reltol in the note on simulator settings.
      - Mended.
      - read.
      - The tails' comment no longer claims a high mirror, the B-side switch comment gives its real size, and the note gives the cmrr bench's reltol of 1e-2.
+   * - G11
+     - README and datasheet cited an older circuit's CI run, and the RTL's count defaults were not stated.
+     - Figures from the CI run named there; the datasheet states the counts.
+     - read.
+     - Mended.

@@ -25,4 +25,6 @@ The crossings run of revision 2168acb (``make crossings``, page "Corner crossing
 
 The B-side corner is set by the held-off pseudo-resistors between each B node and its output, whose conductance follows the B node's own DC current and the drop across them. At fast the B node sits 98 mV (ECG) below its output, at ff 0.8 V only 21 mV below it, and at ss 0.8 V 65 mV (ECG) and 130 mV (EMG) above it, so the drop changes sign between the two crossings while both miss in EMG mode. The operating points above are from the ac bench's own prints. The pseudo-resistors' currents and VPR were not printed, so the cause is not established.
 
-No design change has been tried. The item is listed in signoff/pending as crossing_hp_0v8_70c. A fix will have to hold the pseudo-resistors' operating point against the supply at 70 C without raising the lower corner at the locked fast corner, which is already 0.903 Hz.
+No design change had been tried at that revision. The item is listed in signoff/pending as crossing_hp_0v8_70c. A fix will have to hold the pseudo-resistors' operating point against the supply at 70 C without raising the lower corner at the locked fast corner, which was then 0.903 Hz.
+
+With the pseudo-resistors biased from the nodes that they connect (the note on the DC levels of the wells and gates), ``make crossings`` at revision ff97f72 (page "Corner crossings") gave 0.656 and 1.224 Hz in ECG and EMG mode at ss 0.8 V 70 C and 1.833 and 2.282 Hz at ff 0.8 V 70 C. The EMG corner at ss came down from 2.05 Hz, but at ff, 0.8 V and 70 C the junctions of the input devices again outweigh the pseudo-resistors, as at the locked fast corner on mismatch samples, and the item stays listed with this one design change recorded.

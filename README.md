@@ -19,37 +19,40 @@ The core (the amplifier with its common-mode feedback) is drawn by a Magic scrip
 
 ## Results
 
-Figures from `signoff run` in the clean-clone CI run of revision d582904 on 2026-12-25 (14 minutes on 8 cores), with the drawn core's extraction in every circuit bench and the other blocks as schematics with estimated wire loads. The model row compares the real-number model, fitted to block runs at each corner, with the transistors; the logic rows come from the sequencer's RTL around the model in Icarus, and the flow rows from the kit's stock OpenROAD flow at the kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty corners with a 5 % derate. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives.
+Figures from `signoff run` in the clean-clone CI run of revision @@REV on 2026-12-26 (@@CITIME on 8 cores), with the drawn core's extraction in every circuit bench and the other blocks as schematics with estimated wire loads. The model row compares the real-number model, fitted to block runs at each corner, with the transistors; the logic rows come from the sequencer's RTL around the model in Icarus, and the flow rows from the kit's stock OpenROAD flow at the kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty corners with a 5 % derate. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives. Mismatch rows are judged on fixed-seed samples, each part against itself.
 
 | row | limit | tt | slow | fast | state |
 | --- | --- | --- | --- | --- | --- |
-| gain_ecg (dB, 20 Hz) | 39.5 to 40.5 | 40.10 | 40.10 | 39.74 | met |
-| gain_emg (dB, 20 Hz) | 39.5 to 40.5 | 40.18 | 40.09 | 40.07 | met |
-| fhigh_ecg (Hz) | at least 150 | 1124 | 1087 | 1100 | met |
-| fhigh_emg (Hz) | at least 1000 | 2469 | 2312 | 2493 | met |
-| noise (uVrms, 0.5 to 150 Hz) | at most 4 | 33.2 | 25.2 | 81.2 | missed |
-| cmrr (dB, 50 Hz, worst of 20 samples) | at least 66 | 71.0 | | | met |
-| wakeup (ms) | at most 2 | not settled | not settled | not settled | missed |
-| idd_ecg (uA) | at most 8 | 4.84 | | | met |
-| idd_pd (nA) | at most 50 | | | 45.5 | met |
-| pm_ecg (deg) | at least 55 | 90.9 | 90.9 | 93.2 | met |
-| pm_emg (deg) | at least 55 | 91.0 | 91.1 | 91.1 | met |
-| pm_cmfb_ecg (deg) | at least 55 | 73.4 | 78.1 | 69.0 | met |
-| pm_cmfb_emg (deg) | at least 55 | 83.2 | 90.2 | 75.2 | met |
-| function_tt (dB, whole circuit) | 39.5 to 40.5 | 40.11 | | | met |
-| function (dB, whole circuit) | 39.5 to 40.5 | 40.11 | 40.11 | 39.70 | met |
-| hp_ecg (Hz, project row) | at most 1 | 0.077 | 0.059 | 0.903 | met |
-| hp_emg (Hz, project row) | at most 1 | 0.139 | 0.106 | 0.841 | met |
-| outcm (mV, project row, worst of 20 samples) | at most 20 | 35.3 | | | missed |
-| swing (mV peak, project row) | at least 4 | 7.13 | 6.44 | 6.06 | met |
-| core_gain (dB, signoff/core.toml, extracted core alone) | at least 45 | 59.8 | 60.7 | 50.0 | met |
-| model_gain (dB, model against transistors, ECG gain at 20 Hz) | at most 0.3 | 0.0036 | 0.0035 | 0.0028 | met |
+| gain_ecg (dB, 20 Hz) | 39.5 to 40.5 | 40.12 | 40.14 | 39.78 | met |
+| gain_emg (dB, 20 Hz) | 39.5 to 40.5 | 40.20 | 40.23 | 40.10 | met |
+| fhigh_ecg (Hz) | at least 150 | 1140 | 1093 | 1135 | met |
+| fhigh_emg (Hz) | at least 1000 | 2524 | 2370 | 2589 | met |
+| noise (uVrms, 0.5 to 150 Hz) | at most 4 | 33.0 | 25.0 | 63.5 | missed |
+| cmrr (dB, 50 Hz, worst of 20 samples) | at least 66 | 66.5 | | | met |
+| cmrr_corners (dB, project row, worst of 20 samples) | at least 66 | | @@CMRR_SLOW | @@CMRR_FAST | missed |
+| wakeup (ms) | at most 2 | 0.740 | 0.740 | 0.740 | met |
+| wakeup_mismatch (ms, project row, 10 samples) | at most 2 | 7 of 10 | @@WAKE_SLOW_R | @@WAKE_FAST_R | missed |
+| idd_ecg (uA) | at most 8 | 4.96 | | | met |
+| idd_pd (nA) | at most 50 | | | 48.1 | met |
+| pm_ecg (deg) | at least 55 | 90.9 | 90.9 | 93.0 | met |
+| pm_emg (deg) | at least 55 | 91.0 | 91.2 | 91.0 | met |
+| pm_cmfb_ecg (deg) | at least 55 | 75.2 | 80.2 | 70.2 | met |
+| pm_cmfb_emg (deg) | at least 55 | 86.5 | 93.7 | 78.0 | met |
+| function_tt (dB, whole circuit) | 39.5 to 40.5 | 40.12 | | | met |
+| function (dB, whole circuit) | 39.5 to 40.5 | 40.12 | 40.13 | 39.76 | met |
+| hp_ecg (Hz, project row) | at most 1 | 0.529 | 0.420 | 0.846 | met |
+| hp_emg (Hz, project row) | at most 1 | 0.407 | 0.362 | 0.906 | met |
+| hp_ecg_mismatch, hp_emg_mismatch (Hz, project rows, 10 samples) | at most 1 | | | 1.76, 1.83 | missed |
+| outcm (mV, project row, worst of 20 samples) | at most 20 | 35.1 | | | missed |
+| swing (mV peak, project row) | at least 4 | 9.87 | 8.88 | 8.46 | met |
+| core_gain (dB, signoff/core.toml, extracted core alone) | at least 45 | 59.6 | 60.5 | 49.8 | met |
+| model_gain (dB, model against transistors, ECG gain at 20 Hz) | at most 0.3 | 0.0047 | 0.0049 | 0.0025 | met |
 | logic_failures, logic_checks (logic bench) | 0, at least 1 | 0, 9019 | | | met |
 | logic_reset (unknown outputs after reset, Icarus) | 0 | 0 | | | met |
 | flow_violations (both sequencer modules routed) | 0 | 0 | | | met |
 | flow setup / hold slack (ns, worse module) | at least 0 | | 27464.440 / 0.368 | 27465.188 / 0.094 | met |
 
-"Not settled" means that the differential output was still more than 10 mV from the reference instance at the end of the record (211, 79.9 and 278 mV at tt, slow and fast): the held-off B-side pseudo-resistors carry each B node's leakage with drops that differ between P and N, which fast-settle cannot store.
+On the nominal part READY rises 0.740 ms after PD release at every corner, with the output settled before it. On mismatch samples, each judged against its own settled state, the wake-up misses at fast, where no sample settles, and on @@WAKE_TT_MISS of the 10 samples at tt. The output offset before trim has σ @@OFS_TT_SIGMA mV at tt (worst @@OFS_TT_WORST mV of 20 samples), @@OFS_README. At 70 C the input devices' junctions outweigh any pseudo-resistor that a sub-hertz lower corner allows, which is why the mismatch rows miss at the fast corner.
 
 ![closed-loop gain, ECG mode, three corners](doc/plots/ac_gain_ecg.png)
 
