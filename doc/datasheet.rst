@@ -89,7 +89,7 @@ MODE is synchronised and compared in every awake step. A change lowers READY and
 Results
 -------
 
-The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of @@REV on 2026-12-26, at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The source column says what was simulated: "extracted" is the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes) with the other blocks as schematics with estimated wire loads, "model" is the real-number model fitted at that corner, "RTL" is the sequencer's RTL in Icarus and "flow" is the stock OpenROAD flow at the kit's Liberty corners. Mismatch figures are over fixed-seed samples, each part judged against itself. The margins with fast-settle held are printed by the stability bench beside the locked ones.
+The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of revision 690121a on 2026-12-26 (the commits after it change only documents and plots), at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The source column says what was simulated: "extracted" is the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes) with the other blocks as schematics with estimated wire loads, "model" is the real-number model fitted at that corner, "RTL" is the sequencer's RTL in Icarus and "flow" is the stock OpenROAD flow at the kit's Liberty corners. Mismatch figures are over fixed-seed samples, each part judged against itself. A figure marked missed fails its row. The margins with fast-settle held are printed by the stability bench beside the locked ones.
 
 .. list-table::
    :header-rows: 1
@@ -122,29 +122,29 @@ The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI r
      - 1 (project rows)
      -
      -
-     - 0.80 to 1.76 / 0.85 to 1.83
+     - 0.80 to 1.76 / 0.85 to 1.83, missed
      - extracted, mismatch
    * - input noise, 0.5 to 150 Hz (uVrms)
      - 4
-     - 33.0
-     - 25.0
-     - 63.5
+     - 33.0, missed
+     - 25.0, missed
+     - 63.5, missed
      - extracted, .noise
    * - CMRR at 50 Hz, worst of 20 samples (dB)
      - 66
      - 66.5
-     - @@CMRR_SLOW
-     - @@CMRR_FAST
+     - 72.2 on the 6 samples that converge (14 do not), missed
+     - 56.6 (9 of 20 below 66), missed
      - extracted, mismatch
    * - output offset before trim, σ and worst of 20 samples (mV)
      - reported
      - 16.4, −37.2
-     - @@OFS_SLOW
-     - @@OFS_FAST
+     - −29.1 worst of the 6 samples that converge
+     - 172, −297
      - extracted, mismatch
    * - output common mode from VDD/2, worst of 20 samples (mV)
      - 20 (project row)
-     - 35.1
+     - 35.1, missed
      -
      -
      - extracted, mismatch
@@ -156,9 +156,9 @@ The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI r
      - extracted, whole circuit
    * - wake-up on 10 samples, each against its own settled state (ms)
      - 2 (project row)
-     - 0.740 on 7 of 10
-     - @@WAKE_SLOW
-     - @@WAKE_FAST
+     - 0.740 on 7 of 10, missed
+     - 0 of 10, missed
+     - 0.740 on 1 of 10, missed
      - extracted, channel with the sequencer replayed
    * - supply current awake, ECG (uA)
      - 8 (tt)
@@ -168,7 +168,7 @@ The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI r
      - extracted, whole circuit
    * - supply current in power-down (nA)
      - 50 (fast)
-     - 10.3 (printed)
+     - 9.84 (printed)
      -
      - 48.1
      - extracted, whole circuit
@@ -239,11 +239,11 @@ The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI r
      - 27465.188 / 0.094
      - flow, Liberty 1.08 V 125 C / 1.32 V -40 C
 
-On the nominal part READY rises 0.740 ms after PD release at every corner, and the output has settled before it (@@WAKE_SETTLE). On mismatch samples, each judged against its own settled state, the wake-up misses at fast, where no sample settles, and on @@WAKE_TT_MISS of the 10 samples at tt (the project row wakeup_mismatch in signoff/pending). The offsets come from each sample's operating point, whose differential output moves by up to 3.4 mV with the simulator's tolerances (the note on simulator settings), so they are good to about 3 mV. The differential margin in EMG mode falls to about 51 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
+On the nominal part READY rises 0.740 ms after PD release at every corner, and the output has settled before it (the common mode within 20 mV of VDD/2 0.56 to 0.59 ms after PD release, the differential output within 10 mV of its settled value throughout). On mismatch samples, each judged against its own settled state, the wake-up misses on 9 of the 10 samples at fast and on 3 of the 10 at tt. At slow it misses on all 10, five of whose operating points do not converge (the project row wakeup_mismatch in signoff/pending). The offsets come from each sample's operating point, whose differential output moves by up to 3.4 mV with the simulator's tolerances (the note on simulator settings), so they are good to about 3 mV. The differential margin in EMG mode falls to about 51 deg at tt and fast while fast-settle holds, which lasts four clock periods of each wake-up.
 
 The power-down current at fast, 48.1 nA, splits into 19.6 nA in the PD-release synchroniser (standard cells on VDD), 1.6 nA in the hand-drawn always-on gates, 0.6 nA through the logic header and 26.3 nA in the channel, of which 22.9 nA outside the bias bank's listed branches (the supply bench prints every path).
 
-The ac bench prints the bias of every junction on the A, B and gate nodes and the margin of the pseudo-resistors' gate cells. In ECG mode the input sources sit 69 and 63 mV above their wells at tt, 189 and 181 mV at slow and 42 and 50 mV at fast (pair 1 and pair 2); the drains sit 90 to 138 mV below their wells at tt and fast and 24 to 33 mV below at slow. A and B sit within 11 mV of VCM and of their outputs at tt and slow and 53 mV below at fast, every gate is 188 to 276 mV below its leakers' VCM well, and the gate cells' replicas hold 229, 318 and 116 mV at tt, slow and fast (4kT/q is 103, 94 and 118 mV). The sources' forward bias at tt and slow and the 2 mV shortfall of the replica margin at fast are the open aims of the note on the DC levels of the wells and gates.
+The ac bench prints the bias of every junction on the A, B and gate nodes and the margin of the pseudo-resistors' gate cells. In ECG mode the input sources sit 69 and 63 mV above their wells at tt, 189 and 181 mV at slow and 42 and 50 mV at fast (pair 1 and pair 2); the drains sit 91 to 138 mV below their wells at tt and fast and 25 to 34 mV below at slow. A and B sit within 11 mV of VCM and of their outputs at tt and slow and 53 mV below at fast, every gate is 188 to 276 mV below its leakers' VCM well, and the gate cells' replicas hold 229, 318 and 116 mV at tt, slow and fast (4kT/q is 103, 94 and 118 mV). The sources' forward bias at tt and slow and the 2 mV shortfall of the replica margin at fast are the open aims of the note on the DC levels of the wells and gates.
 
 Beyond the locked corners
 -------------------------
@@ -277,13 +277,13 @@ The drawn core measures 74,791 um² (0.075 mm², from ``signoff run signoff/core
 Real-number model
 -----------------
 
-afe_model (model/afe_model.sv, with model/chan_model.sv) has the front end's pins, with real inputs and outputs in volts, and contains the sequencer's own RTL, so READY and the clamps follow the same counts as the transistors. Its parameters (the gain network's capacitances and parasitics, the amplifier's open-loop gains and pole in each mode, the pseudo-resistor conductances, the output common mode and its time constant, and the 1/f^2, 1/f and white parts of the input-referred noise) default to the values that the model bench fitted at tt at revision 0dafc84, before the pseudo-resistors were biased from the nodes that they connect, so they do not describe the present circuit (GB_ECG defaults to 0.628 pS, where the model bench fits @@GB_ECG pS at tt in the CI run above). For the present circuit the model bench (``make model MODEL_CORNER=tt``, or slow or fast) writes the fitted parameters of a corner as model_params.svh, one parameter assignment a line for afe_model's parameter list (as benches/model/awake_model.sv includes it), and with them the model reproduces the transistors' ECG gain at 20 Hz within the model_gain row. Computed from the parameters fitted at tt in the CI run above (GB_ECG @@GB_ECG pS, CF @@CF pF), the model's B-side lower corner in ECG mode comes to @@HP_MODEL Hz, against the ac bench's @@HP_AC Hz in the same run. No row compares the corners, so the model's lower corners must not be used to judge the high-pass response. Its noise is a seeded source shaped to the .noise fit, so any noise record of the model is an estimate from .noise, not a transient noise simulation. Long records on the model (noise, a 10 s ECG trace, gain compression) are on the page "Long records on the model". The model compiles in Icarus Verilog 13 with ``iverilog -g2012``, with its files ahead of the RTL so that their timescale applies to every module.
+afe_model (model/afe_model.sv, with model/chan_model.sv) has the front end's pins, with real inputs and outputs in volts, and contains the sequencer's own RTL, so READY and the clamps follow the same counts as the transistors. Its parameters (the gain network's capacitances and parasitics, the amplifier's open-loop gains and pole in each mode, the pseudo-resistor conductances, the output common mode and its time constant, and the 1/f^2, 1/f and white parts of the input-referred noise) default to the values that the model bench fitted at tt at revision 0dafc84, before the pseudo-resistors were biased from the nodes that they connect, so they do not describe the present circuit (GB_ECG defaults to 0.628 pS, where the model bench fits 1.96 pS at tt in the CI run above). For the present circuit the model bench (``make model MODEL_CORNER=tt``, or slow or fast) writes the fitted parameters of a corner as model_params.svh, one parameter assignment a line for afe_model's parameter list (as benches/model/awake_model.sv includes it), and with them the model reproduces the transistors' ECG gain at 20 Hz within the model_gain row. Computed from the parameters fitted at tt in the CI run above (GB_ECG 1.96 pS, CF 0.599 pF), the model's B-side lower corner in ECG mode, GB_ECG/(2 pi CF), comes to 0.52 Hz, against the ac bench's 0.53 Hz in the same run. No row compares the corners, so the model's lower corners must not be used to judge the high-pass response. Its noise is a seeded source shaped to the .noise fit, so any noise record of the model is an estimate from .noise, not a transient noise simulation. Long records on the model (noise, a 10 s ECG trace, gain compression) are on the page "Long records on the model". The model compiles in Icarus Verilog 13 with ``iverilog -g2012``, with its files ahead of the RTL so that their timescale applies to every module.
 
 Known limits
 ------------
 
 The input-referred noise is set by the quasi-floating gates. The kit's 2 nm gate oxide tunnels 4 pA (27 C) to 15 pA (70 C, fast) into each gate, and its shot noise, the leakers' noise and the input devices' flicker below the gate's corner give a floor of about 30 uVrms at tt and 45 uVrms at fast for any input-device area and Cq within the area budget (the note on the noise floor of the input). The specification's 4 uVrms is out of reach with this input on this kit.
 
-Fast-settle stores the DC state that the channel keeps only where the pseudo-resistors outweigh the junctions on the wells. The pair-2 devices' gate-edge junctions load each B well with about 1 pS at 27 C but 32 to 64 pS at 70 C on the fast corner, while the pseudo-resistor may have at most about 3.5 pS if the lower corner is to stay below 1 Hz. At tt the settled output of a mismatch sample lies within a few millivolts of what fast-settle leaves, and the output offset before trim has σ 16 mV; at fast it lies up to 300 mV away and gets there over seconds, and the lower corner of some samples rises above 1 Hz (the note on the DC levels of the wells and gates).
+Fast-settle stores the DC state that the channel keeps only where the pseudo-resistors outweigh the junctions on the wells. The pair-2 devices' gate-edge junctions load each B well with about 1 pS at 27 C but 32 to 64 pS at 70 C on the fast corner, while the pseudo-resistor may have at most about 3.5 pS if the lower corner is to stay below 1 Hz. At tt the differential output of 9 of the 10 wake-up samples comes within 10 mV of its settled value during the record, and the output offset before trim has σ 16 mV. At fast the offset has σ 172 mV and reaches 297 mV, so the settled output lies far from what fast-settle leaves and is reached only over seconds, and the lower corner of 4 (ECG) and 6 (EMG) of the 10 samples lies above 1 Hz (the note on the DC levels of the wells and gates).
 
 The output common mode lies up to 35 mV from VDD/2 on mismatch samples, beyond the 20 mV of the wake-up definition (the note on the output common mode on mismatch samples).

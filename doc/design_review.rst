@@ -97,7 +97,7 @@ Cases found later by reading the plan
    * - C1
      - The plan accepts a 3 Hz high-pass pole where sub-hertz is wanted, and no row sees it.
      - The ac bench measures the lower -3 dB corner in both modes, gated by the project's rows ``hp_ecg`` and ``hp_emg`` (at most 1 Hz).
-     - Met on the nominal part: @@C1_ECG Hz in ECG mode and @@C1_EMG Hz in EMG mode at tt, slow and fast in the CI run, measured 3 dB below the in-band maximum (F5). Missed on mismatch samples at fast (G4).
+     - Met on the nominal part: 0.529, 0.420 and 0.846 Hz in ECG mode and 0.407, 0.362 and 0.906 Hz in EMG mode at tt, slow and fast in the CI run, measured 3 dB below the in-band maximum (F5). Missed on mismatch samples at fast (G4).
    * - C2
      - The wake-up run has no differential error to settle, so its 10 mV test cannot fail.
      - Both the waking and the reference instance get a 2.5 mV input-pair offset and unequal P and N resets, set in the wakeup bench.
@@ -113,7 +113,7 @@ Cases found later by reading the plan
    * - C5
      - Waking in EMG mode, or a MODE change before READY, is undefined.
      - In every awake step the synchronised MODE is compared with MODE_BIAS and a difference restarts settling before READY can rise; BIAS loads MODE.
-     - Fixed in the RTL and checked by the RTL testbench in every step, and by the logic bench around the model, which wakes in both modes and changes MODE in every step (0 failures in 9019 checks with the model's noise off, CI run of d582904).
+     - Fixed in the RTL and checked by the RTL testbench in every step, and by the logic bench around the model, which wakes in both modes and changes MODE in every step (0 failures in 9019 checks with the model's noise off, in the CI run that the datasheet names).
 
 Findings of the first-cut review
 --------------------------------
@@ -133,7 +133,7 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - Input noise 57, 103 and 182 uVrms at slow, tt and fast: the gates' tunnelling current on 10 pF and the bulk-driven regime below the gate corner, against a floor that flicker and gate current set together.
      - The floor computed from the project's device figures against area and Cq, three design attempts, the best design kept; the limit stays.
      - ``make device``; ``make floor`` (model within 30 % of .noise at every corner); the noise bench at three corners per attempt (the note on the noise floor of the input).
-     - The floor is 29.9 uVrms at tt and 44.9 at fast inside the area budget. The kept design gives @@NOISE_TT, @@NOISE_SLOW and @@NOISE_FAST uVrms at tt, slow and fast in the CI run. Not met; listed.
+     - The floor is 29.9 uVrms at tt and 44.9 at fast inside the area budget. The kept design gives 33.0, 25.0 and 63.5 uVrms at tt, slow and fast in the CI run. Not met; listed.
    * - F2
      - The open gate reset carried 9.3 of a gate's 13.9 pA at fast.
      - Resets to a node VGR that floats once they open, driven by a buffer only while FSG is high.
@@ -153,7 +153,7 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - ac corners taken from the 20 Hz point.
      - Corners 3 dB below the in-band maximum, measured in the deck, no corner when the maximum sits at a sweep end.
      - deck tests with the maximum away from 20 Hz and at each sweep end.
-     - Fixed. On the nominal part the lower corners meet their rows at every corner (@@HP_FAST_ECG and @@HP_FAST_EMG Hz at fast in the CI run); on mismatch samples at fast they miss (G4).
+     - Fixed. On the nominal part the lower corners meet their rows at every corner (0.85 and 0.91 Hz at fast in the CI run); on mismatch samples at fast they miss (G4).
    * - F6
      - The wake-up test passed a dead output, idd_ecg passed a channel that never woke, READY was taken from t = 0.
      - A settled output far from zero, first from a deliberate asymmetry in the bench and, since G1, from mismatch samples in the wake_channel bench; the supply bench measures only an awake or asleep channel; READY taken after PD release.
@@ -163,17 +163,17 @@ Each finding was shown by a run on the first cut. The runs named below are on th
      - Gate resets closed in power-down; idd_pd 78.8 nA at fast with 14 nA unexplained.
      - Resets open in power-down; always-on part cut to the synchroniser, clamps drawn by hand; every path printed.
      - supply bench at fast, one figure per path.
-     - @@IDDPD_G at fast in the CI run; met. The reset buffer's output device passed 10 nA of it until it was switched off with the buffer (the note on reset buffer leakage in power-down).
+     - 48.1 nA at fast in the CI run (synchroniser 19.6, hand-drawn gates 1.6, header 0.6, channel 26.3 nA); met. The reset buffer's output device passed 10 nA of it until it was switched off with the buffer (the note on reset buffer leakage in power-down).
    * - F8
      - Output common mode up to 26 mV from VDD/2 on mismatch samples.
      - Four CMFB loads tried (the note on the output common mode on mismatch samples).
      - project row ``outcm`` on the 20-sample CMRR run at tt.
-     - @@OUTCM mV on the worst sample in the CI run. Not met; listed.
+     - 35.1 mV on the worst sample in the CI run. Not met; listed.
    * - F9
      - Gain at 20 Hz compressed 1.5 dB at 4 mV at slow.
      - B-side pseudo-resistors held off from VPR, so that their resistance no longer follows the signal across them.
      - project row ``swing`` at every corner.
-     - @@SWING_TT, @@SWING_SLOW and @@SWING_FAST mV at tt, slow and fast in the CI run; met.
+     - 9.87, 8.88 and 8.46 mV at tt, slow and fast in the CI run; met.
    * - F10
      - The IREF mirror outputs sat far above its diode, every bias current 27 % high at tt.
      - Cascoded mirror units whose drains sit at the reference level.
@@ -203,12 +203,12 @@ Each finding was shown by a run on the built design. The runs named below are on
      - Wake-up on mismatch samples: 1 of 4 at tt and 0 of 4 at fast, because the settled output lay far from what fast-settle stores.
      - Every pseudo-resistor biased from the node that it connects, leakers in wells that keep every gate junction reverse biased, VGB from a replica chain (the note on the DC levels of the wells and gates, three attempts).
      - project row ``wakeup_mismatch``, the channel with the sequencer's outputs replayed, 10 samples at each corner, each against its own settled state; ``make wakeup-mismatch`` on the whole circuit, 5 samples at each corner.
-     - The channel wakes within 2 ms on 7 of 10 samples at tt (0.740 ms); sample 5 misses by 11.9 mV of drift and samples 8 and 9 by the output common mode. @@WAKE_G2 The whole circuit met on 2 of 5 samples at tt (page "Wake-up on mismatch samples"). Not met; listed with three attempts.
+     - The channel wakes within 2 ms on 7 of 10 samples at tt (0.740 ms); sample 5 misses by 11.9 mV of drift and samples 8 and 9 by the output common mode. At fast 1 of 10 wakes (sample 10), the other nine ending 17 to 221 mV from their settled output; at slow none, five operating points not converging and five ending 10 to 82 mV away (CI run). The whole circuit met on 2 of 5 samples at tt (page "Wake-up on mismatch samples"). Not met; listed with three attempts.
    * - G3
      - Output offset before trim σ 46 to 55 mV at tt, up to 231 mV at fast, not reported.
      - As G2.
      - offset_mv of the 20 cmrr samples at each corner, in the datasheet.
-     - σ 16.4 mV and worst −37.2 mV at tt, against 46 to 55 mV and ±97 mV before; @@OFS_G3. Reported in the datasheet, good to about 3 mV (G7).
+     - σ 16.4 mV and worst −37.2 mV at tt, against 46 to 55 mV and ±97 mV before; σ 172 mV and worst −297 mV at fast; worst −29.1 mV at slow on the 6 samples that converge (CI run). Reported in the datasheet, good to about 3 mV (G7).
    * - G4
      - Lower corner on mismatch samples at fast up to 1.48 Hz (ECG) and 1.87 Hz (EMG); VPR from VCM held the B-side pseudo-resistors by only 2.1 mV at fast.
      - Gate cells that hold each pseudo-resistor one replica Vsg below its own source; the ac bench prints every junction level and the cells' margin.
@@ -218,7 +218,7 @@ Each finding was shown by a run on the built design. The runs named below are on
      - CMRR at fast 44.8 dB on the worst of 20 samples; output common mode up to 44.7 mV from VDD/2.
      - The DC design of G2; CMFB loop gain is the next work.
      - cmrr and outcm rows on 20 samples at every corner.
-     - Worst CMRR of 20 samples 66.5 dB at tt; @@CMRR_G5; output common mode 35.1 mV from VDD/2 at tt. Not met at slow and fast; listed.
+     - Worst CMRR of 20 samples 66.5 dB at tt, 56.6 dB at fast (9 below 66 dB) and 72.2 dB at slow on the 6 samples that converge (CI run); output common mode 35.1 mV from VDD/2 at tt. Not met at slow and fast; listed.
    * - G6
      - EMG mode at 0.8 V: tails out of saturation, CMRR and common mode not taken in EMG.
      - VGB doubles its chain current in EMG mode; the rest is the next work.

@@ -15,11 +15,11 @@ wimqfg is one channel of a power-gated biopotential front end for a wearable ECG
   CLK, PD, MODE ── seq_aon + hand-drawn clamps (VDD), seq_count (VDDL) ── BIAS_EN, MODE_BIAS, FS_GATE, FS, READY
 ```
 
-The core (the amplifier with its common-mode feedback) is drawn by a Magic script and signs off on its own (signoff/core.toml: DRC, LVS and an open-loop gain row). Every bench of the channel simulates the core's extraction; the capacitors, the gain network, the bias bank and the sequencer are simulated from their schematics with estimated wire loads. Each pseudo-resistor is biased from the node that it connects, so the DC level of every well is set by design (the note on the DC levels of the wells and gates). The input-referred noise is far above the specification's 4 uVrms: the kit's thin-oxide input devices tunnel picoamperes into the quasi-floating gates, and the note on the noise floor of the input computes a floor of 30 to 45 uVrms for this input on this kit. At 70 C the input devices' junctions outweigh any pseudo-resistor that a sub-hertz corner allows, so on mismatch samples at the fast corner the output offset, the CMRR, the lower corner and the wake-up against the settled state miss their rows; the output common mode misses on mismatch samples at tt. Every miss is in signoff/pending with its figure and the note that records its attempts.
+The core (the amplifier with its common-mode feedback) is drawn by a Magic script and signs off on its own (signoff/core.toml: DRC, LVS and an open-loop gain row). Every bench of the channel simulates the core's extraction; the capacitors, the gain network, the bias bank and the sequencer are simulated from their schematics with estimated wire loads. Each pseudo-resistor is biased from the node that it connects, so the DC level of every well is set by design (the note on the DC levels of the wells and gates). The input-referred noise is far above the specification's 4 uVrms: the kit's thin-oxide input devices tunnel picoamperes into the quasi-floating gates, and the note on the noise floor of the input computes a floor of 30 to 45 uVrms for this input on this kit. At 70 C the input devices' junctions outweigh any pseudo-resistor that a sub-hertz corner allows, so on mismatch samples at the fast corner the output offset reaches hundreds of millivolts and the CMRR, the lower corner and the wake-up against the settled state miss their rows. On mismatch samples the wake-up also misses at slow and on some samples at tt, and the output common mode misses at tt. Every miss is in signoff/pending with its figure and the note that records its attempts.
 
 ## Results
 
-Figures from `signoff run` in the clean-clone CI run of revision @@REV on 2026-12-26 (@@CITIME on 8 cores), with the drawn core's extraction in every circuit bench and the other blocks as schematics with estimated wire loads. The model row compares the real-number model, fitted to block runs at each corner, with the transistors; the logic rows come from the sequencer's RTL around the model in Icarus, and the flow rows from the kit's stock OpenROAD flow at the kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty corners with a 5 % derate. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives. Mismatch rows are judged on fixed-seed samples, each part against itself.
+Figures from `signoff run` in the clean-clone CI run of revision 690121a on 2026-12-26 (32 minutes on 8 cores; the commits after 690121a change only documents and plots), with the drawn core's extraction in every circuit bench and the other blocks as schematics with estimated wire loads. The model row compares the real-number model, fitted to block runs at each corner, with the transistors; the logic rows come from the sequencer's RTL around the model in Icarus, and the flow rows from the kit's stock OpenROAD flow at the kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty corners with a 5 % derate. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives. Mismatch rows are judged on fixed-seed samples, each part against itself.
 
 | row | limit | tt | slow | fast | state |
 | --- | --- | --- | --- | --- | --- |
@@ -29,9 +29,9 @@ Figures from `signoff run` in the clean-clone CI run of revision @@REV on 2026-1
 | fhigh_emg (Hz) | at least 1000 | 2524 | 2370 | 2589 | met |
 | noise (uVrms, 0.5 to 150 Hz) | at most 4 | 33.0 | 25.0 | 63.5 | missed |
 | cmrr (dB, 50 Hz, worst of 20 samples) | at least 66 | 66.5 | | | met |
-| cmrr_corners (dB, project row, worst of 20 samples) | at least 66 | | @@CMRR_SLOW | @@CMRR_FAST | missed |
+| cmrr_corners (dB, project row, worst of 20 samples) | at least 66 | | 72.2 on the 6 samples that converge, 14 do not | 56.6, 9 of 20 below 66 | missed |
 | wakeup (ms) | at most 2 | 0.740 | 0.740 | 0.740 | met |
-| wakeup_mismatch (ms, project row, 10 samples) | at most 2 | 7 of 10 | @@WAKE_SLOW_R | @@WAKE_FAST_R | missed |
+| wakeup_mismatch (ms, project row, 10 samples) | at most 2 | 0.740 on 7 of 10 | 0 of 10 | 0.740 on 1 of 10 | missed |
 | idd_ecg (uA) | at most 8 | 4.96 | | | met |
 | idd_pd (nA) | at most 50 | | | 48.1 | met |
 | pm_ecg (deg) | at least 55 | 90.9 | 90.9 | 93.0 | met |
@@ -52,7 +52,7 @@ Figures from `signoff run` in the clean-clone CI run of revision @@REV on 2026-1
 | flow_violations (both sequencer modules routed) | 0 | 0 | | | met |
 | flow setup / hold slack (ns, worse module) | at least 0 | | 27464.440 / 0.368 | 27465.188 / 0.094 | met |
 
-On the nominal part READY rises 0.740 ms after PD release at every corner, with the output settled before it. On mismatch samples, each judged against its own settled state, the wake-up misses at fast, where no sample settles, and on @@WAKE_TT_MISS of the 10 samples at tt. The output offset before trim has σ @@OFS_TT_SIGMA mV at tt (worst @@OFS_TT_WORST mV of 20 samples), @@OFS_README. At 70 C the input devices' junctions outweigh any pseudo-resistor that a sub-hertz lower corner allows, which is why the mismatch rows miss at the fast corner.
+On the nominal part READY rises 0.740 ms after PD release at every corner, with the output settled before it. On mismatch samples, each judged against its own settled state, the wake-up misses on 9 of the 10 samples at fast, on every sample at slow (five of whose operating points do not converge) and on 3 of the 10 at tt. The output offset before trim has σ 16.4 mV at tt (worst −37.2 mV of 20 samples) and σ 172 mV at fast (worst −297 mV). At slow 6 of the 20 operating points converge, the worst of them at −29.1 mV. At 70 C the input devices' junctions outweigh any pseudo-resistor that a sub-hertz lower corner allows, which is why the mismatch rows miss at the fast corner.
 
 ![closed-loop gain, ECG mode, three corners](doc/plots/ac_gain_ecg.png)
 
