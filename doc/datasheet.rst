@@ -89,7 +89,7 @@ MODE is synchronised and compared in every awake step. A change lowers READY and
 Results
 -------
 
-The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of revision 690121a on 2026-12-26 (the commits after it change only documents and plots), at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The source column says what was simulated: "extracted" is the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes) with the other blocks as schematics with estimated wire loads, "model" is the real-number model fitted at that corner, "RTL" is the sequencer's RTL in Icarus and "flow" is the stock OpenROAD flow at the kit's Liberty corners. Mismatch figures are over fixed-seed samples, each part judged against itself. A figure marked missed fails its row. The margins with fast-settle held are printed by the stability bench beside the locked ones.
+The figures are from ``signoff run signoff/wimqfg.toml`` in the clean-clone CI run of revision 690121a on 2026-12-26 (the commits after it change only documents, plots and the reasons in signoff/pending), at the three corners of the locked limits (tt 0.9 V 27 C; slow ss 0.8 V 0 C, wcs passives; fast ff 1.0 V 70 C, bcs passives). The source column says what was simulated: "extracted" is the drawn core's extraction (reduced for speed as the note on transients on the extracted core describes) with the other blocks as schematics with estimated wire loads, "model" is the real-number model fitted at that corner, "RTL" is the sequencer's RTL in Icarus and "flow" is the stock OpenROAD flow at the kit's Liberty corners. Mismatch figures are over fixed-seed samples, each part judged against itself. A figure marked missed fails its row. The margins with fast-settle held are printed by the stability bench beside the locked ones.
 
 .. list-table::
    :header-rows: 1

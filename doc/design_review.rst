@@ -233,7 +233,7 @@ Each finding was shown by a run on the built design. The runs named below are on
      - Extracted against schematic gain 0.17 dB apart at fast.
      - The schematic declared the second stage's sinks and cascodes as one 10u finger where the layout draws two of 5u; the schematic now has two.
      - ac bench on the extracted core and on the schematic at each corner.
-     - ECG gain at 20 Hz, extracted against schematic: 40.118 against 40.119 dB at tt, 40.142 against 40.144 at slow and 39.778 against 39.778 at fast (ac bench on both netlists, the design of the CI run). Met.
+     - ECG gain at 20 Hz on the extracted core 40.118, 40.142 and 39.778 dB at tt, slow and fast in the CI run. No recorded run puts the ac bench on the schematic of the present design, so the comparison is not shown; listed in signoff/pending.
    * - G9
      - Differential margin with fast-settle held 48.9 and 50.1 deg in EMG mode; the review table claimed 66 to 83 deg.
      - Stated as it is; the compensation of the fast-settle state is the next work.

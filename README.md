@@ -19,7 +19,7 @@ The core (the amplifier with its common-mode feedback) is drawn by a Magic scrip
 
 ## Results
 
-Figures from `signoff run` in the clean-clone CI run of revision 690121a on 2026-12-26 (32 minutes on 8 cores; the commits after 690121a change only documents and plots), with the drawn core's extraction in every circuit bench and the other blocks as schematics with estimated wire loads. The model row compares the real-number model, fitted to block runs at each corner, with the transistors; the logic rows come from the sequencer's RTL around the model in Icarus, and the flow rows from the kit's stock OpenROAD flow at the kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty corners with a 5 % derate. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives. Mismatch rows are judged on fixed-seed samples, each part against itself.
+Figures from `signoff run` in the clean-clone CI run of revision 690121a on 2026-12-26 (32 minutes on 8 cores; the commits after 690121a change only documents, plots and the reasons in signoff/pending), with the drawn core's extraction in every circuit bench and the other blocks as schematics with estimated wire loads. The model row compares the real-number model, fitted to block runs at each corner, with the transistors; the logic rows come from the sequencer's RTL around the model in Icarus, and the flow rows from the kit's stock OpenROAD flow at the kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) Liberty corners with a 5 % derate. Corners: tt 0.9 V 27 C; slow ss 0.8 V 0 C with wcs passives; fast ff 1.0 V 70 C with bcs passives. Mismatch rows are judged on fixed-seed samples, each part against itself.
 
 | row | limit | tt | slow | fast | state |
 | --- | --- | --- | --- | --- | --- |
